@@ -1,0 +1,57 @@
+* ------------------------------------------------------------------------
+* channel_fixture.spice   channel bench: supplies, electrodes, drivers
+* ------------------------------------------------------------------------
+* Waveform sources idle at zero amplitude, and each bench sets the ones it
+* uses from its control section (alter @source[pulse] and the like). The
+* blocks themselves come from channel_blocks.spice.
+
+.include electrode.spice
+.param vdd=1.8 vref=0.65
+
+* ------------------------------------------------------------------------
+* supplies and bench bias
+* ------------------------------------------------------------------------
+vsupply   vdd      0        dc {vdd} pwl(0 {vdd} 1 {vdd})
+vbiassup  biassup  0        dc {vdd} pwl(0 {vdd} 1 {vdd})
+ibench    biassup  ibias    dc 1u
+vrefbuf   vrefout  0        {vref}
+rrefbuf   vrefout  vref     10
+
+* ------------------------------------------------------------------------
+* electrodes
+* ------------------------------------------------------------------------
+xrefelec  body     vref     electrode
+voffset   offset   body     dc 0 pulse(0 0 1m 10u 10u 1 2)
+vsignal   signal   offset   dc 0 ac 1 sin(0 0 40)
+xrecelec  signal   elec     electrode
+
+* ------------------------------------------------------------------------
+* control pins
+* ------------------------------------------------------------------------
+vvb       vbdrive  0        dc 0.4
+rvb       vbdrive  vb       10k
+vfs       fsdrive  0        dc 0 pulse(0 0 1m 100n 100n 10m 1)
+rfs       fsdrive  fs       1k
+vgain1    g1drive  0        dc 0
+rgain1    g1drive  gain1    1k
+vgain0    g0drive  0        dc 0
+rgain0    g0drive  gain0    1k
+vtrim5    t5drive  0        dc {vdd} pwl(0 {vdd} 1 {vdd})
+rtrim5    t5drive  trim5    1k
+vtrim4    t4drive  0        dc 0
+rtrim4    t4drive  trim4    1k
+vtrim3    t3drive  0        dc 0
+rtrim3    t3drive  trim3    1k
+vtrim2    t2drive  0        dc 0
+rtrim2    t2drive  trim2    1k
+vtrim1    t1drive  0        dc 0
+rtrim1    t1drive  trim1    1k
+vtrim0    t0drive  0        dc 0
+rtrim0    t0drive  trim0    1k
+
+* ------------------------------------------------------------------------
+* channel and ADC load
+* ------------------------------------------------------------------------
+xdut      elec vref vb fs gain1 gain0 trim5 trim4 trim3 trim2 trim1 trim0
++         ibias out vdd 0 biavel_chan
+cload     out      0        5p

@@ -1,0 +1,22 @@
+biavel hpcorner: lowest high-pass corner, vb at the end of its range
+* ------------------------------------------------------------------------
+* hpcorner.spice   high-pass corner with vb at 0 V
+* ------------------------------------------------------------------------
+.include channel_blocks.spice
+.include channel_fixture.spice
+
+.control
+op
+let vpp_vpn_uv = (v(elec) - v(xdut.xcore.vpn)) * 1e6
+print vpp_vpn_uv
+let supply_level = v(vdd)
+set supply = "$&supply_level"
+
+* vb at 0 V leaves the replica sink off, the highest pseudo-resistance
+alter vvb dc = 0
+ac dec 10 1e-7 40
+let passband_db = vdb(out)[length(frequency) - 1]
+let corner_db = passband_db - 3.0103
+meas ac fc_min_hz when vdb(out)=$&corner_db rise=1
+.endc
+.end

@@ -1,0 +1,42 @@
+biavel power: supply power from a transient at idle
+* ------------------------------------------------------------------------
+* power.spice   idle supply power
+* ------------------------------------------------------------------------
+.include channel_blocks.spice
+.include channel_fixture.spice
+
+.control
+op
+let vpp_vpn_uv = (v(elec) - v(xdut.xcore.vpn)) * 1e6
+print vpp_vpn_uv
+let supply_level = v(vdd)
+set supply = "$&supply_level"
+
+* vb rises until the response at 1 Hz is 3 dB under the passband
+let corner_ratio = (1/sqrt(2)) * sqrt(1 + 40^2) / 40
+set corner_ratio = "$&corner_ratio"
+set vb_low = 0
+set vb_high = $supply
+repeat 16
+  let vb_try = ($vb_low + $vb_high) / 2
+  set vb_try = "$&vb_try"
+  alter vvb dc = $vb_try
+  ac lin 3 1 40
+  let response = mag(v(out)[0]) / mag(v(out)[2])
+  if response < $corner_ratio
+    set vb_low = $vb_try
+  else
+    set vb_high = $vb_try
+  end
+end
+let vb_1hz = ($vb_low + $vb_high) / 2
+alter vvb dc = $&vb_1hz
+print vb_1hz
+
+* supply current averaged once settled
+tran 20u 20m 0 200u
+meas tran supply_a avg i(vsupply) from=10m to=20m
+let supply_uw = -supply_a * $supply * 1e6
+print supply_uw
+.endc
+.end

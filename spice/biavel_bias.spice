@@ -1,0 +1,73 @@
+* ------------------------------------------------------------------------
+* biavel_bias.spice   wide-swing cascode mirrors from the bench current
+* ------------------------------------------------------------------------
+
+.subckt biavel_bias ibias ip1 ip2 in1 in2 idac vdd vss
+
+* ---------------------------------------------------------------- nmos reference
+* The ibias pin is the bottom gate. Its cascode holds the bottom drains one
+* cascode level below ncascode, as in every nmos output.
+
+xreference_a        reference_drain  ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58    $ unit sink, 0.5 uA
+xreference_b        reference_drain  ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58    $ unit sink, 0.5 uA
+xreference_cascode  ibias            ncascode  reference_drain  vss  sky130_fd_pr__nfet_01v8  l=2  w=64   ad=18.56  as=18.56  pd=128.58  ps=128.58  $ weak inversion, low vgs
+
+* ---------------------------------------------------------------- nmos cascode bias
+* Five series devices act as one L = 40 um diode, so ncascode sits about
+* 0.2 V above the cascode gate-source voltage. Its current comes from a copy
+* of the pcascode stack, never from pgate: a pgate feed would close a loop
+* through the pgate cascode with a stable zero-current state.
+
+xncascode_1         ncascode         ncascode  ncascode_1       vss  sky130_fd_pr__nfet_01v8  l=8  w=1    ad=0.29   as=0.29   pd=2.58    ps=2.58    $ long composite diode
+xncascode_2         ncascode_1       ncascode  ncascode_2       vss  sky130_fd_pr__nfet_01v8  l=8  w=1    ad=0.29   as=0.29   pd=2.58    ps=2.58
+xncascode_3         ncascode_2       ncascode  ncascode_3       vss  sky130_fd_pr__nfet_01v8  l=8  w=1    ad=0.29   as=0.29   pd=2.58    ps=2.58
+xncascode_4         ncascode_3       ncascode  ncascode_4       vss  sky130_fd_pr__nfet_01v8  l=8  w=1    ad=0.29   as=0.29   pd=2.58    ps=2.58
+xncascode_5         ncascode_4       ncascode  vss              vss  sky130_fd_pr__nfet_01v8  l=8  w=1    ad=0.29   as=0.29   pd=2.58    ps=2.58
+
+xfeed_1             ncascode         pcascode  feed_1           vdd  sky130_fd_pr__pfet_01v8  l=8  w=1    ad=0.29   as=0.29   pd=2.58    ps=2.58    $ copy of the pcascode stack
+xfeed_2             feed_1           pcascode  feed_2           vdd  sky130_fd_pr__pfet_01v8  l=8  w=1    ad=0.29   as=0.29   pd=2.58    ps=2.58
+xfeed_3             feed_2           pcascode  feed_3           vdd  sky130_fd_pr__pfet_01v8  l=8  w=1    ad=0.29   as=0.29   pd=2.58    ps=2.58
+xfeed_4             feed_3           pcascode  vdd              vdd  sky130_fd_pr__pfet_01v8  l=8  w=1    ad=0.29   as=0.29   pd=2.58    ps=2.58
+
+* ---------------------------------------------------------------- nmos sinks
+xip1                ip1_drain        ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58    $ unit sink, 0.5 uA
+xip1_cascode        ip1              ncascode  ip1_drain        vss  sky130_fd_pr__nfet_01v8  l=2  w=32   ad=9.28   as=9.28   pd=64.58   ps=64.58   $ half the reference cascode
+xip2                ip2_drain        ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58    $ unit sink, 0.5 uA
+xip2_cascode        ip2              ncascode  ip2_drain        vss  sky130_fd_pr__nfet_01v8  l=2  w=32   ad=9.28   as=9.28   pd=64.58   ps=64.58   $ half the reference cascode
+
+* ---------------------------------------------------------------- dac reference sink
+* Six unit devices in series give about a twelfth of ibias (81 nA). Unit
+* devices hold the ratio at every corner, where a single narrow device
+* drifts by 8 %. The DAC divides this current among its unit sources.
+
+xidac_1             idac_drain       ibias     idac_1           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58    $ unit sink, series stack
+xidac_2             idac_1           ibias     idac_2           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
+xidac_3             idac_2           ibias     idac_3           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
+xidac_4             idac_3           ibias     idac_4           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
+xidac_5             idac_4           ibias     idac_5           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
+xidac_6             idac_5           ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
+xidac_cascode       idac             ncascode  idac_drain       vss  sky130_fd_pr__nfet_01v8  l=2  w=5.4  ad=1.566  as=1.566  pd=11.38   ps=11.38   $ output cascode density
+
+* ---------------------------------------------------------------- pmos reference
+xpgate_sink         pgate_drain      ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58    $ unit sink, 0.5 uA
+xpgate_cascode      pgate            ncascode  pgate_drain      vss  sky130_fd_pr__nfet_01v8  l=2  w=32   ad=9.28   as=9.28   pd=64.58   ps=64.58   $ half the reference cascode
+xpreference         pmos_drain       pgate     vdd              vdd  sky130_fd_pr__pfet_01v8  l=8  w=8    ad=2.32   as=2.32   pd=16.58   ps=16.58   $ unit source, 0.5 uA
+xpreference_cascode pgate            pcascode  pmos_drain       vdd  sky130_fd_pr__pfet_01v8  l=2  w=32   ad=9.28   as=9.28   pd=64.58   ps=64.58   $ weak inversion, low vsg
+
+* ---------------------------------------------------------------- pmos cascode bias
+* Four series devices act as one L = 32 um diode fed straight from ibias,
+* so this stack and the feed above it depend on nothing else.
+
+xpcascode_1         pcascode         pcascode  pcascode_1       vdd  sky130_fd_pr__pfet_01v8  l=8  w=1    ad=0.29   as=0.29   pd=2.58    ps=2.58    $ long composite diode
+xpcascode_2         pcascode_1       pcascode  pcascode_2       vdd  sky130_fd_pr__pfet_01v8  l=8  w=1    ad=0.29   as=0.29   pd=2.58    ps=2.58
+xpcascode_3         pcascode_2       pcascode  pcascode_3       vdd  sky130_fd_pr__pfet_01v8  l=8  w=1    ad=0.29   as=0.29   pd=2.58    ps=2.58
+xpcascode_4         pcascode_3       pcascode  vdd              vdd  sky130_fd_pr__pfet_01v8  l=8  w=1    ad=0.29   as=0.29   pd=2.58    ps=2.58
+xpcascode_sink      pcascode         ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=8  w=0.8  ad=0.232  as=0.232  pd=2.18    ps=2.18    $ about 0.1 uA
+
+* ---------------------------------------------------------------- pmos sources
+xin1                in1_drain        pgate     vdd              vdd  sky130_fd_pr__pfet_01v8  l=8  w=8    ad=2.32   as=2.32   pd=16.58   ps=16.58   $ unit source, 0.5 uA
+xin1_cascode        in1              pcascode  in1_drain        vdd  sky130_fd_pr__pfet_01v8  l=2  w=32   ad=9.28   as=9.28   pd=64.58   ps=64.58   $ matches the reference cascode
+xin2                in2_drain        pgate     vdd              vdd  sky130_fd_pr__pfet_01v8  l=8  w=8    ad=2.32   as=2.32   pd=16.58   ps=16.58   $ unit source, 0.5 uA
+xin2_cascode        in2              pcascode  in2_drain        vdd  sky130_fd_pr__pfet_01v8  l=2  w=32   ad=9.28   as=9.28   pd=64.58   ps=64.58   $ matches the reference cascode
+
+.ends biavel_bias
