@@ -13,11 +13,17 @@ all: build
 # ------------------------------------------------------------------------
 # generated netlists, rebuilt for comparison with the committed ones
 # ------------------------------------------------------------------------
-build: $(BUILD)/gen/biavel_ladder.spice
+GENERATED := biavel_ladder biavel_trimdac
+
+build: $(GENERATED:%=$(BUILD)/gen/%.spice)
 
 $(BUILD)/gen/biavel_ladder.spice: scripts/gen_ladder.tcl
 	mkdir -p $(dir $@)
 	tclsh scripts/gen_ladder.tcl > $@
+
+$(BUILD)/gen/biavel_trimdac.spice: scripts/gen_trimdac.tcl
+	mkdir -p $(dir $@)
+	tclsh scripts/gen_trimdac.tcl $@
 
 # ------------------------------------------------------------------------
 # the channel at typical
@@ -30,7 +36,8 @@ sim: build
 # ------------------------------------------------------------------------
 test: build
 	python3 tests/run.py
-	cmp spice/biavel_ladder.spice $(BUILD)/gen/biavel_ladder.spice
+	for name in $(GENERATED); do cmp spice/$$name.spice $(BUILD)/gen/$$name.spice || exit 1; done
+	@echo "generated netlists: $(words $(GENERATED)) match their generators"
 
 signoff: build
 	$(SIGNOFF) run signoff/biavel.toml

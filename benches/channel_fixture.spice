@@ -13,7 +13,7 @@
 * ------------------------------------------------------------------------
 vsupply   vdd      0        dc {vdd} pwl(0 {vdd} 1 {vdd})
 vbiassup  biassup  0        dc {vdd} pwl(0 {vdd} 1 {vdd})
-ibench    biassup  ibias    dc 1u
+ibench    biassup  ibias    dc 1u pwl(0 1u 1 1u)
 vrefbuf   vrefout  0        {vref}
 rrefbuf   vrefout  vref     10
 

@@ -12,7 +12,7 @@ print vpp_vpn_uv
 let supply_level = v(vdd)
 set supply = "$&supply_level"
 
-* vb rises until the response at 1 Hz is 3 dB under the passband
+* vb rises while the response at 1 Hz is within 3 dB of the passband
 let corner_ratio = (1/sqrt(2)) * sqrt(1 + 40^2) / 40
 set corner_ratio = "$&corner_ratio"
 set vb_low = 0
@@ -23,7 +23,7 @@ repeat 16
   alter vvb dc = $vb_try
   ac lin 3 1 40
   let response = mag(v(out)[0]) / mag(v(out)[2])
-  if response < $corner_ratio
+  if response > $corner_ratio
     set vb_low = $vb_try
   else
     set vb_high = $vb_try

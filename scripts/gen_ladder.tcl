@@ -15,7 +15,9 @@ set switch_len   0.15
 
 # arguments
 
-set scale 1.0
+# The input pair's gate capacitance to its own source divides Vpp - Vpn by
+# C/(C + Cg/2), 1.34 dB at tt, so the taps sit higher by that factor.
+set scale 0.8571
 if {[llength $argv] > 1} {
     puts stderr "usage: tclsh scripts/gen_ladder.tcl ?scale?"
     exit 1

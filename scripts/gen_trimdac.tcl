@@ -10,12 +10,16 @@ set switch_width  0.42
 set switch_length 0.5
 set bits          6
 
-# The unit current is the idac current over the diode count. With 81 nA
-# from the bias block, 61 diode units give 1.33 nA a unit.
+# The unit current is the idac current over the diode count. With 54 nA
+# from the bias block, 61 diode units give 0.89 nA a unit.
 set reference_units 61
 
+# Usage: tclsh scripts/gen_trimdac.tcl ?output?  (default spice/biavel_trimdac.spice)
 set root   [file normalize [file join [file dirname [info script]] ..]]
 set target [file join $root spice biavel_trimdac.spice]
+if {[llength $argv] == 1} {
+    set target [lindex $argv 0]
+}
 
 proc geometry {width} {
     set area      [format %.4g [expr {$width * 0.29}]]
@@ -39,7 +43,7 @@ lappend lines ""
 
 # unit cell
 lappend lines "* [string repeat - 64] unit cell"
-lappend lines "* The source sits in weak inversion at about 1.3 nA, so its current"
+lappend lines "* The source sits in weak inversion at about 0.9 nA, so its current"
 lappend lines "* sigma is gm/I times the threshold sigma of a ${unit_width} x ${unit_length} um device."
 lappend lines ""
 lappend lines ".subckt biavel_trimunit gate steer_a steer_b trim_a trim_b vdd"

@@ -36,17 +36,22 @@ xip2                ip2_drain        ibias     vss              vss  sky130_fd_p
 xip2_cascode        ip2              ncascode  ip2_drain        vss  sky130_fd_pr__nfet_01v8  l=2  w=32   ad=9.28   as=9.28   pd=64.58   ps=64.58   $ half the reference cascode
 
 * ---------------------------------------------------------------- dac reference sink
-* Six unit devices in series give about a twelfth of ibias (81 nA). Unit
-* devices hold the ratio at every corner, where a single narrow device
-* drifts by 8 %. The DAC divides this current among its unit sources.
+* Nine unit devices in series give about an eighteenth of ibias (54 nA),
+* so that the DAC's unit current moves one LSB of 95 uV at the input pair's
+* 18.9 uS. Unit devices hold the ratio at every corner, where a single
+* narrow device drifts by 8 %. The DAC divides this current among its unit
+* sources.
 
 xidac_1             idac_drain       ibias     idac_1           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58    $ unit sink, series stack
 xidac_2             idac_1           ibias     idac_2           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 xidac_3             idac_2           ibias     idac_3           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 xidac_4             idac_3           ibias     idac_4           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
 xidac_5             idac_4           ibias     idac_5           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-xidac_6             idac_5           ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-xidac_cascode       idac             ncascode  idac_drain       vss  sky130_fd_pr__nfet_01v8  l=2  w=5.4  ad=1.566  as=1.566  pd=11.38   ps=11.38   $ output cascode density
+xidac_6             idac_5           ibias     idac_6           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
+xidac_7             idac_6           ibias     idac_7           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
+xidac_8             idac_7           ibias     idac_8           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
+xidac_9             idac_8           ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
+xidac_cascode       idac             ncascode  idac_drain       vss  sky130_fd_pr__nfet_01v8  l=2  w=3.6  ad=1.044  as=1.044  pd=7.78    ps=7.78    $ output cascode density
 
 * ---------------------------------------------------------------- pmos reference
 xpgate_sink         pgate_drain      ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58    $ unit sink, 0.5 uA

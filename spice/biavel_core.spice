@@ -89,15 +89,15 @@ xreplica_sink vg       vb       vss      vss      sky130_fd_pr__nfet_01v8     w=
 * The replica sink avoids w = 0.42 at l = 20 because that nfet_01v8 bin
 * returns NaN at Vds = 0 in the ss corner.
 
-* Fast settle only doubles or triples the replica current. vg already
+* Fast settle raises the replica current only about sixfold. vg already
 * follows an electrode step through its gate capacitance to elec, and a
-* reset of tens of nA drives vg so far under its level that its recovery
-* after release moves vpn by hundreds of microvolts.
+* reset of tens of nA pulls vg so far under its level that its recovery
+* after release moves vpn by about half a millivolt.
 xsettle_on    vg       fs       settle   vss      sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ long switch, low leakage into vg
 xsettle_sink  settle   vb       vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58    $ short copy of the replica sink, 0.8 nA at vb 0.38 V
 
 * fast-settle transmission gate, bodies on elec
-xgate_n       vpn      fs       elec     elec     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum; deep n-well p-well on elec
+xgate_n       vpn      fs       elec     elec     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum, in a deep n-well p-well on elec
 xgate_p       vpn      fsb      elec     elec     sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum
 
 * high-pass capacitor, bottom plates on vref

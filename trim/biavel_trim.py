@@ -37,7 +37,7 @@ SEARCH_STEPS = 16
 # deck
 # ------------------------------------------------------------------------
 
-# vb rises until the response at the corner frequency is 3 dB under the passband
+# vb rises while the response at the corner frequency is within 3 dB of the passband
 VB_SEARCH = """\
 let corner_ratio = (1/sqrt(2)) * sqrt(1 + (40/{corner})^2) / (40/{corner})
 set corner_ratio = "$&corner_ratio"
@@ -49,7 +49,7 @@ repeat {steps}
   alter vvb dc = $vb_try
   ac lin 3 {corner} 40
   let response = mag(v(out)[0]) / mag(v(out)[2])
-  if response < $corner_ratio
+  if response > $corner_ratio
     set vb_low = $vb_try
   else
     set vb_high = $vb_try

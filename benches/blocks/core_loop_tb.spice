@@ -37,7 +37,7 @@ cdouble       contact  elec     47n
 * Neighbours
 * ----------------------------------------------------------------------------
 
-* ladder stand-in at 35.5 dB: 1 MOhm, tap at 1/59.57
+* ladder stand-in at 35.5 dB, 1 MOhm with the tap at 1/59.57
 rfeedback     out      tap      983213
 rground       tap      vref     16787
 cload         out      0        5p

@@ -29,7 +29,7 @@ vref          vref     0        0.65
 * Electrode model
 * ----------------------------------------------------------------------------
 
-* offset, signal and DC step behind the electrode, body node on vref
+* offset, signal and step behind the electrode, body node on vref
 vsig          source   vref     dc {offset} ac 1 pwl(0 {offset} 1m {offset} 1.00002m {offset+step})
 rseries       source   contact  1k
 rcharge       contact  elec     51k
@@ -39,7 +39,7 @@ cdouble       contact  elec     47n
 * Neighbours
 * ----------------------------------------------------------------------------
 
-* ladder stand-in at 35.5 dB: 1 MOhm, tap at 1/59.57
+* ladder stand-in at 35.5 dB, 1 MOhm with the tap at 1/59.57
 rfeedback     out      vnp      983213
 rground       vnp      vref     16787
 cload         out      0        5p
@@ -54,7 +54,7 @@ iin2          aux      in2      0.5u
 itrim_a       aux      trim_a   42.5n
 itrim_b       aux      trim_b   42.5n
 
-* high-pass control; fast settle from the decoder stand-in, held 10 ms in a step
+* high-pass control and fast settle, decoder stand-in with 20 ns edges
 vvb           vb       0        {vbias}
 vfs           fs       0        dc 0        pwl(0 0 1m 0 1.00002m {supply} 11m {supply} 11.00002m 0)
 vfsb          fsb      0        dc {supply} pwl(0 {supply} 1m {supply} 1.00002m 0 11m 0 11.00002m {supply})
