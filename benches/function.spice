@@ -33,6 +33,13 @@ let vb_1hz = ($vb_low + $vb_high) / 2
 alter vvb dc = $&vb_1hz
 print vb_1hz
 
+* the corner reached, on which every figure below rests
+ac dec 50 0.5 40
+let corner_db = vdb(out)[length(frequency) - 1] - 3.0103
+meas ac corner_hz when vdb(out)=$&corner_db rise=1 from=0.5 to=2
+let corner_error_pct = (corner_hz / 1 - 1) * 100
+print corner_error_pct
+
 * each word on each electrode offset, from its settled operating point
 foreach offset 0.3 -0.3
   alter @voffset[pulse] = [ $offset $offset 1m 10u 10u 1 2 ]

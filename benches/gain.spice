@@ -33,6 +33,13 @@ let vb_1hz = ($vb_low + $vb_high) / 2
 alter vvb dc = $&vb_1hz
 print vb_1hz
 
+* the corner reached, on which every figure below rests
+ac dec 50 0.5 40
+let corner_db = vdb(out)[length(frequency) - 1] - 3.0103
+meas ac corner_hz when vdb(out)=$&corner_db rise=1 from=0.5 to=2
+let corner_error_pct = (corner_hz / 1 - 1) * 100
+print corner_error_pct
+
 * gain error at 40 Hz, every word
 alter vgain1 dc = 0
 alter vgain0 dc = 0

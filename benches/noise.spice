@@ -33,6 +33,14 @@ let vb_0p1hz = ($vb_low + $vb_high) / 2
 alter vvb dc = $&vb_0p1hz
 print vb_0p1hz
 
+* the corner reached, on which every figure below rests
+ac dec 50 0.05 40
+let corner_db = vdb(out)[length(frequency) - 1] - 3.0103
+meas ac corner_hz when vdb(out)=$&corner_db rise=1 from=0.05 to=0.2
+let corner_error_pct = (corner_hz / 0.1 - 1) * 100
+print corner_error_pct
+set corner = "$&corner_hz"
+
 * divider at Vpn and pseudo-resistance at the operating point
 ac lin 1 40 40
 let divider = mag(v(elec) - v(xdut.xcore.vpn)) / mag(v(signal) - v(offset))
@@ -52,7 +60,7 @@ let pseudo_model_uvrms = sqrt(inoise_total.m.xdut.xcore.xpseudo_1.msky130_fd_pr_
 
 * The kit's channel noise at Vds = 0 is far below 4kT/R, so the
 * pseudo-resistor share is replaced by 4kTR (fc/d)^2 (1/f1 - 1/f2).
-let pseudo_kt_uvrms = sqrt(4 * boltz * $kelvin * $pseudo_ohm * (0.1 / $divider)^2 * (1 - 1 / 1000)) * 1e6
+let pseudo_kt_uvrms = sqrt(4 * boltz * $kelvin * $pseudo_ohm * ($corner / $divider)^2 * (1 - 1 / 1000)) * 1e6
 let vin_uvrms = sqrt(vin_noise_uvrms^2 - pseudo_model_uvrms^2 + pseudo_kt_uvrms^2)
 print vin_noise_uvrms pseudo_model_uvrms pseudo_kt_uvrms vin_uvrms
 .endc

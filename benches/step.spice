@@ -33,6 +33,13 @@ let vb_1hz = ($vb_low + $vb_high) / 2
 alter vvb dc = $&vb_1hz
 print vb_1hz
 
+* the corner reached, on which every figure below rests
+ac dec 50 0.5 40
+let corner_db = vdb(out)[length(frequency) - 1] - 3.0103
+meas ac corner_hz when vdb(out)=$&corner_db rise=1 from=0.5 to=2
+let corner_error_pct = (corner_hz / 1 - 1) * 100
+print corner_error_pct
+
 * +300 mV step at 5 ms, fast settle held 10 ms from the step
 alter @voffset[pulse] = [ 0 0.3 5m 10u 10u 1 2 ]
 alter @vfs[pulse] = [ 0 $supply 5m 100n 100n 10m 1 ]

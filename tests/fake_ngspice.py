@@ -4,8 +4,8 @@
 # ------------------------------------------------------------------------
 """Answers a trim deck from a synthetic channel, or replays a case file.
 
-The channel has an input offset, a trim step and a gain for each word,
-read from the JSON file named by FAKE_CHANNEL. FAKE_REPLAY names a text
+The channel has an input offset, a trim step, a gain for each word and an
+output swing, read from the JSON file named by FAKE_CHANNEL. FAKE_REPLAY names a text
 file printed in place of any answer, and FAKE_EXIT sets the exit code.
 """
 
@@ -44,10 +44,12 @@ def offset(code, word):
 
 
 print(f"vpp_vpn_uv = {channel.get('vpp_vpn_uv', 1.5)}")
+print(f"offset_v = {offset(code, word):.9e}")
 if "vb_found" in deck:
     print("vb_found = 0.4")
-    print(f"offset_v = {offset(code, word):.9e}")
+if "gain_low" in deck:
     print(f"gain_low = {channel['gain']['35p5']}")
-    print(f"gain_high = {channel['gain']['53p6']}")
-else:
-    print(f"offset_v = {offset(code, word):.9e}")
+if "gain_high" in deck:
+    # a railed output leaves almost no small-signal gain
+    linear = abs(offset(code, "53p6")) < channel.get("swing_v", 1e9)
+    print(f"gain_high = {channel['gain']['53p6'] if linear else 0.23}")

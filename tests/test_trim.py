@@ -179,6 +179,19 @@ class Trim(unittest.TestCase):
         self.assertAlmostEqual(result["offset_uv"], -30.0, delta=0.01)
         self.assertAlmostEqual(result["pretrim_uv"], 1300.0, delta=0.01)
 
+    def test_gain_is_taken_where_out_is_linear(self):
+        # 2.3 mV at 53.6 dB rails out at mid-scale, so only the trimmed code gives a usable gain
+        paths = biavel_trim.arguments(["--header", str(self.folder / "header.spice"),
+                                       "--netlist", str(self.folder / "cells.spice"),
+                                       "--folder", str(self.folder / "run"),
+                                       "--temp", "27", "--vdd", "1.8", "--vref", "0.65"])
+        (self.folder / "run").mkdir()
+        os.environ["FAKE_CHANNEL"] = str(CASES / "channel_saturated.json")
+        result = biavel_trim.trim(paths, 27.0, 1.8, 0.65)
+        self.assertEqual(result["trim_code"], 56)
+        self.assertAlmostEqual(result["offset_uv"], -20.0, delta=0.01)
+        self.assertAlmostEqual(result["gain_53p6"], 478.3)
+
     def test_judged_at_the_run_temperature(self):
         paths = biavel_trim.arguments(["--header", str(self.folder / "header.spice"),
                                        "--netlist", str(self.folder / "cells.spice"),

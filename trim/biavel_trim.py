@@ -10,7 +10,9 @@ section.
 The trim code is searched bit by bit at 27 C and 1.8 V on ngspice operating
 points, with vb set for a 1 Hz high-pass corner. The chosen code is then
 judged at the run's own temperature and supply. Offsets are divided by the
-gain of the same word, measured at 40 Hz in the same run.
+gain of the same word, measured at 40 Hz in the same run: the 53.6 dB gain
+is taken at the chosen code, since an untrimmed offset of a millivolt
+saturates out at mid-scale.
 """
 
 import argparse
@@ -110,16 +112,27 @@ class Channel:
         return run(text, self.paths.folder, f"trim{self.runs:02d}", names)
 
     def setup(self, temp, vdd):
-        """vb for the corner, the two words' gains and the offset at mid-scale, 35.5 dB."""
+        """vb for the corner, and the 35.5 dB word's offset and gain at mid-scale."""
         control = (VB_SEARCH.format(corner=CORNER_HZ, vdd=vdd, steps=SEARCH_STEPS)
-                   + MEASURE_OFFSET + MEASURE_GAIN.format(tag="low")
-                   + pin_alters(vdd, MID_CODE, WORD_53P6) + MEASURE_GAIN.format(tag="high"))
-        return self.simulate(f"setup at {temp:g} C", temp, vdd, 0, MID_CODE, WORD_35P5, control,
-                             ["vb_found", "offset_v", "vpp_vpn_uv", "gain_low", "gain_high"])
+                   + MEASURE_OFFSET + MEASURE_GAIN.format(tag="low"))
+        found = self.simulate(f"setup at {temp:g} C", temp, vdd, 0, MID_CODE, WORD_35P5, control,
+                              ["vb_found", "offset_v", "vpp_vpn_uv", "gain_low"])
+
+        # a search pinned at either end of vb's range never reached the corner
+        if not vdd / 4096 < found["vb_found"] < vdd * (1 - 1 / 4096):
+            raise SimulationError(f"vb found no {CORNER_HZ:g} Hz corner at {temp:g} C "
+                                  f"(the search ended at {found['vb_found']:.4g} V)")
+        return found
 
     def offset(self, temp, vdd, vb, code):
         return self.simulate(f"code {code} at {temp:g} C", temp, vdd, vb, code, WORD_53P6,
                              MEASURE_OFFSET, ["offset_v", "vpp_vpn_uv"])
+
+    def judge(self, temp, vdd, vb, code):
+        """Offset and 53.6 dB gain at the chosen code, where out sits near vref."""
+        return self.simulate(f"judged code {code} at {temp:g} C", temp, vdd, vb, code, WORD_53P6,
+                             MEASURE_OFFSET + MEASURE_GAIN.format(tag="high"),
+                             ["offset_v", "vpp_vpn_uv", "gain_high"])
 
 
 def trim(paths, temp, vdd, vref):
@@ -131,10 +144,10 @@ def trim(paths, temp, vdd, vref):
     code, offsets = search(lambda trial: channel.offset(TRIM_TEMP, TRIM_VDD, vb, trial)["offset_v"])
     pretrim = input_referred(setup["offset_v"], setup["gain_low"])
 
-    # judge at the run's conditions
+    # judge at the run's conditions, with vb set for the corner there
     judged_at_trim = temp == TRIM_TEMP and vdd == TRIM_VDD
-    conditions = setup if judged_at_trim else channel.setup(temp, vdd)
-    judged = channel.offset(temp, vdd, conditions["vb_found"], code)
+    vb_judged = vb if judged_at_trim else channel.setup(temp, vdd)["vb_found"]
+    judged = channel.judge(temp, vdd, vb_judged, code)
 
     # the same draw must give the same offset at every step of one sample
     if judged_at_trim and abs(judged["offset_v"] - offsets[code]) > 1e-9:
@@ -143,11 +156,11 @@ def trim(paths, temp, vdd, vref):
 
     return {
         "trim_code": code,
-        "offset_uv": input_referred(judged["offset_v"], conditions["gain_high"]) * 1e6,
+        "offset_uv": input_referred(judged["offset_v"], judged["gain_high"]) * 1e6,
         "pretrim_uv": pretrim * 1e6,
         "vpp_vpn_uv": judged["vpp_vpn_uv"],
-        "gain_53p6": conditions["gain_high"],
-        "vb_1hz": conditions["vb_found"],
+        "gain_53p6": judged["gain_high"],
+        "vb_1hz": vb_judged,
         "simulations": channel.runs,
     }
 

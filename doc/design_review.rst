@@ -1,0 +1,159 @@
+Biavel design review
+====================
+
+1. Scope
+--------
+
+The channel plan was reviewed twice before transistor work, each time by
+reading the specification and the plan and working concrete cases through
+them by hand. Neither review simulated anything. The findings were then run
+on the first-cut transistors, and each entry below gives the failing case,
+its severity, the fix taken or the reason there is none, and the row or run
+that covers it. Rows are those of ``signoff/biavel.toml`` and
+``signoff/biavel_core.toml``.
+
+2. First review
+---------------
+
+The first review covered ordinary operation, limits and mode changes, and
+the budgets. Its eight findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A plain two-stage DDA at L = 2 um reaches 68 to 78 dB of open-loop
+       gain, so the 53.6 dB word reads 0.5 to 1.5 dB low at 40 Hz.
+     - blocks the gain and function rows
+     - Folded cascode into a PMOS cascode mirror.
+     - gain_35p5 to gain_53p6 at every corner; the loop bench prints
+       ``a0_db`` and ``gbw_hz``.
+   * - R2
+     - With 400 um2 input devices and the lvt mismatch coefficient of
+       10.89 mV um, the worst of 30 seeds lies near 2.6 mV and its trimmed
+       correction drifts 370 uV at 70 C.
+     - blocks offset_0c_70c
+     - Input devices of 1600 um2, large folding sinks.
+     - offset_pretrim_sigma, offset_27c and offset_0c_70c over 30 seeds.
+   * - R3
+     - Six sign decisions leave a seed at +190 uV on +94.8 uV while the
+       next code gives -0.4 uV.
+     - risks offset_27c
+     - The trim keeps the better of the two codes around the crossing and
+       divides by the word's measured gain.
+     - The trim unit tests (a curve whose best code lies past the
+       crossing); offset_27c.
+   * - R4
+     - A minimum n+ drain on Vpn leaks about 71 fA at 70 C, which through
+       1.45e10 ohm is up to 0.9 mV of offset that the 27 C trim cannot see.
+     - blocks offset_0c_70c
+     - Every junction on Vpn at zero bias; gmin of 1e-15 S in the
+       simulator options.
+     - offset_0c_70c and the DC-step rows; every bench prints
+       ``vpp_vpn_uv`` at its operating point.
+   * - R5
+     - A plain source follower tracks elec with a gain near 0.74, so a
+       +300 mV offset moves the 1 Hz corner to about 10 Hz at ss_cold.
+     - blocks the 1 Hz rows at some corner
+     - Diode-connected lvt replica on elec, fed by a sink on vb. See also
+       R9, which shows the replica cannot reach every corner.
+     - function_corners, the gain rows at every corner, the DC-step rows.
+   * - R6
+     - At ss_cold, 1.71 V and elec 0.95 V a cascoded tail goes into triode;
+       at ff_hot and elec 0.35 V a strong-inversion folding mirror pushes
+       pair A into triode.
+     - costs margin
+     - A single long tail with Vdsat of 0.08 V; folding nodes near 0.33 V.
+     - function_corners with both offsets; the crossing runs.
+   * - R7
+     - A sampled row without a corners list ran the DC step at tt only.
+     - left a binding row unjudged
+     - The locked DC-step rows name all three corners.
+     - dc_step_up and dc_step_down.
+   * - R8
+     - The noise budget was closed at tt but is judged at the worst corner,
+       where it reached 7.7 uVrms.
+     - costs margin
+     - Budget closed at ff_hot, folding sinks of large area and low gm.
+     - The noise row at every corner.
+
+3. Second review
+----------------
+
+The second review read the plan and the specification again. Every case
+below held for the plan, and each was run on the first-cut transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Pair A's well follows (Vpp + Vpn)/2, so the input gate capacitance
+       divides Vpp - Vpn by C/(C + Cg/2). The first-cut core measures
+       -1.34 dB at tt, -1.30 dB at ss_cold and -1.43 dB at ff_hot, at every
+       word, and the same factor raises the input-referred pseudo-resistor
+       noise.
+     - blocks the gain rows and costs noise margin
+     - The ladder taps are scaled by 0.8571, the tt value of the factor,
+       which leaves about 0.07 dB of spread over the corners. The noise
+       bench divides the pseudo-resistor share by the measured factor.
+     - gain_35p5 to gain_53p6; noise, whose bench prints ``divider``.
+   * - S2
+     - Gain and noise were judged only in the channel configuration, on the
+       schematic core. Capacitance that the drawn core adds at Vpn lowers
+       the gain and raises the noise, and phase margin cannot see it.
+     - would ship a core outside its gain limit
+     - The drawn core's configuration holds the four gain rows and the
+       noise row too, with the specification's limits.
+     - core_gain_35p5 to core_gain_53p6 and core_noise in
+       ``signoff/biavel_core.toml``, on the schematic until the core is
+       drawn.
+   * - S3
+     - A +300 mV step followed by a -300 mV step in one transient never
+       takes elec to 0.35 V, and the second step starts from the first
+       step's decaying error.
+     - left half the offset range untested
+     - The step bench runs two transients per seed, each from a settled
+       zero offset (0.65 V to 0.95 V, and 0.65 V to 0.35 V), and compares
+       each output with its own prior level.
+     - dc_step_up and dc_step_down.
+
+4. Findings of the first transistor runs
+----------------------------------------
+
+The first-cut core showed one further fault in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - R5 assumed the pseudo-resistor gates could sit 0.16 V above elec at
+       ff_hot. A diode-connected replica only gives Vsg of zero or more,
+       and at ff_hot the two lvt pseudo-resistors measure only 3.8e9 ohm at
+       Vsg = 0, so the lowest corner is 3.6 Hz there. Between ss_cold at
+       1 Hz and ff_hot at 0.1 Hz the resistance must span about 5.6
+       decades, where the headroom at elec 0.35 V allows about 0.27 V of
+       Vsg.
+     - blocks noise, gain and DC-step rows at ff_hot
+     - Open. The gates need a level shift that can take them above elec,
+       for example a replica hung from an lvt follower on elec; this is an
+       architecture change and gets its own review.
+     - The noise, gain and DC-step rows at ff_hot, listed in
+       ``signoff/pending``.

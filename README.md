@@ -1,0 +1,91 @@
+# Biavel
+
+Biavel is one channel of a trimmed, DC-coupled biopotential front end for a
+wearable ECG and EMG patch, delivered as a hard macro on SKY130 at 1.8 V.
+The electrode drives a differential difference amplifier (DDA) directly. A
+pseudo-resistor copies the electrode's DC level onto the DDA's second input,
+where it meets a 10 pF MIM capacitor, so an electrode offset of up to
+±300 mV cancels between the two inputs without coupling capacitors. A
+switched res_high_po ladder sets four gains, and a 6-bit current DAC trims
+the input offset at production test.
+
+## 1. Block diagram
+
+The channel `biavel_chan` (`spice/biavel_chan.spice`) wires five leaf
+blocks, one file each, as shown below.
+
+    elec ──┬───────────────────────────────► Vpp ┐
+           │   ┌── pseudo-R (2 series lvt PMOS) ┐│        ┌──────────┐
+           ├───┤ gates on a replica from elec   ├┼► Vpn   │   DDA    ├──┬──► out (5 pF)
+           │   └── TG across, driven by fs ─────┘│  10 pF │  folded  │  │
+           │                        MIM to vref ─┘        │ cascode  │  │
+    vref ──┼───────────────────────────────────► Vnn      │ + Miller │  │
+           │                 ladder tap ───────► Vnp      └────▲─────┘  │
+           │   ┌─────────────────────────────────────┐  trim_a/b        │
+           │   │ ladder: res_high_po, 4 NMOS tap switches ◄──────────────┘
+           │   └──────────────▲──────────────────────┘     │
+    gain[1:0], fs, trim[5:0] ─► decode ─────────────► trim DAC (6 bit)
+    ibias ─► cascode bias mirror ─► tails, folded cascode, second stage, DAC
+
+| Block | File | Contents |
+|---|---|---|
+| core | `spice/biavel_core.spice` | DDA with its pseudo-resistors, replica, transmission gate and MIM; the leaf to be drawn |
+| bias | `spice/biavel_bias.spice` | wide-swing cascode mirrors from the bench current |
+| ladder | `spice/biavel_ladder.spice` | res_high_po string with NMOS tap switches (written by `scripts/gen_ladder.tcl`) |
+| trimdac | `spice/biavel_trimdac.spice` | 6-bit binary-weighted current steering (written by `scripts/gen_trimdac.tcl`) |
+| decode | `spice/biavel_decode.spice` | static CMOS gain decoder, fs and trim buffers |
+
+## 2. Ports
+
+The ports of `biavel_chan` are listed below in their netlist order.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| elec | in | 0.35 to 0.95 V | recording electrode |
+| vref | in | 0.65 V | reference, ladder foot, MIM bottom plate |
+| vb | in | 0 to vdd | sets the pseudo-resistance and so the high-pass corner |
+| fs | in | CMOS | fast settle, high while the transmission gate conducts |
+| gain1, gain0 | in | CMOS | 00, 01, 10, 11 select 35.5, 41.5, 47.6, 53.6 dB |
+| trim5 .. trim0 | in | CMOS | offset trim, offset binary, 100000 is mid-scale |
+| ibias | in | 1 uA into the pin | bench bias current, excluded from power |
+| out | out | around vref | drives 5 pF of ADC sampling load |
+| vdd, vss | supply | 1.71 to 1.89 V | |
+
+## 3. Results
+
+RESULTS_TABLE
+
+## 4. Use
+
+Two commands cover normal work. `make sim` runs every channel testbench at
+the typical corner through `signoff sim` and prints its figures. `make test`
+rebuilds the generated netlists and runs the production trim's unit tests.
+
+    make sim
+    make test
+
+`make signoff` runs the whole sign-off, and `make blocks` runs the block
+testbenches in `benches/blocks` with plain ngspice. CI runs `.ci/run`, which
+calls `make test`, then `signoff run` on each configuration in `signoff/`,
+and prints the open items of `signoff/pending`.
+
+## 5. Tools
+
+The project needs `signoff`, the sign-off command installed on the design
+machines. Only a run whose last line reads SIGNOFF PASS is signed off; a
+run that ends SIGNOFF OPEN has items still listed in `signoff/pending`.
+It also needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Tcl 8.6 and
+Python 3. Scripts are Tcl, except the production trim and its tests, which
+are Python.
+
+## 6. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | the channel and its leaf blocks |
+| `benches/` | channel testbenches (plain ngspice decks) and `benches/blocks` for the blocks |
+| `trim/` | the production trim, run by signoff as the `trim` bench |
+| `tests/` | unit tests of the trim, with their inputs in `tests/cases` and planted faults in `tests/faults` |
+| `signoff/` | sign-off configurations, the locked limits and the open items |
+| `scripts/` | netlist generators and the block bench runner |
+| `doc/` | design review and design failures |
