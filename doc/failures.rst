@@ -100,3 +100,11 @@ corner.
    Cause: the bisection on vb raised vb when the response at the corner
    frequency was already more than 3 dB under the passband.
    Fix: vb rises only while that response is within 3 dB of the passband.
+
+2.6 False operating point from gmin stepping
+   Cause: with ``gminsteps=3`` the operating point search stopped in a
+   false bias state, which a transient then relaxed out of within 5 ms,
+   so figures read at the operating point did not match the settled
+   circuit.
+   Fix: every deck keeps ngspice's default stepping options, which find
+   the settled bias point directly.

@@ -1,7 +1,6 @@
-* ============================================================================
-* biavel_core.spice
-* DDA core with pseudo-resistor DC cancellation
-* ============================================================================
+* ------------------------------------------------------------------------
+* biavel_core.spice   DDA core with pseudo-resistor DC cancellation
+* ------------------------------------------------------------------------
 
 .subckt biavel_core elec vref vnp vb fs fsb ip1 ip2 in1 in2 trim_a trim_b out vdd vss
 

@@ -4,9 +4,10 @@
 # ------------------------------------------------------------------------
 """Answers a trim deck from a synthetic channel, or replays a case file.
 
-The channel has an input offset, a trim step, a gain for each word and an
-output swing, read from the JSON file named by FAKE_CHANNEL. FAKE_REPLAY names a text
-file printed in place of any answer, and FAKE_EXIT sets the exit code.
+The channel has an input offset, a trim step, a gain for each word, an
+output swing and the end of its vb search, read from the JSON file named
+by FAKE_CHANNEL. FAKE_REPLAY names a text file printed in place of any
+answer, and FAKE_EXIT sets the exit code.
 """
 
 import json
@@ -46,7 +47,7 @@ def offset(code, word):
 print(f"vpp_vpn_uv = {channel.get('vpp_vpn_uv', 1.5)}")
 print(f"offset_v = {offset(code, word):.9e}")
 if "vb_found" in deck:
-    print("vb_found = 0.4")
+    print(f"vb_found = {channel.get('vb_found', 0.4)}")
 if "gain_low" in deck:
     print(f"gain_low = {channel['gain']['35p5']}")
 if "gain_high" in deck:

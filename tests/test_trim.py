@@ -203,6 +203,10 @@ class Trim(unittest.TestCase):
         self.assertEqual(cold["trim_code"], hot["trim_code"])
         self.assertAlmostEqual(hot["offset_uv"] - cold["offset_uv"], 70 * 4.0, delta=0.01)
 
+    def test_vb_pinned_at_the_rail_gives_no_code(self):
+        self.assertNotEqual(self.trim(FAKE_CHANNEL=str(CASES / "channel_vb_pinned.json")), 0)
+        self.assertFalse((self.folder / "run" / "trim_code.txt").exists())
+
     def test_garbled_output_gives_no_code(self):
         status = self.trim(FAKE_REPLAY=str(CASES / "ngspice_garbled.txt"))
         self.assertNotEqual(status, 0)
