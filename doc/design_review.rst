@@ -100,14 +100,15 @@ below held for the plan, and each was run on the first-cut transistors.
      - Covered by
    * - S1
      - Pair A's well follows (Vpp + Vpn)/2, so the input gate capacitance
-       divides Vpp - Vpn by C/(C + Cg/2). The first-cut core measures
-       -1.34 dB at tt, -1.30 dB at ss_cold and -1.43 dB at ff_hot, at every
-       word, and the same factor raises the input-referred pseudo-resistor
-       noise.
+       divides Vpp - Vpn by C/(C + Cg/2). In the CI run of 2c229e0 the
+       first-cut core measures -1.34 dB at tt and -1.17 dB at ss_cold, at
+       every word, and the same factor raises the input-referred
+       pseudo-resistor noise.
      - blocks the gain rows and costs noise margin
      - The ladder taps are scaled by 0.8571, the tt value of the factor,
-       which leaves about 0.07 dB of spread over the corners. The noise
-       bench divides the pseudo-resistor share by the measured factor.
+       which leaves at most +0.18 dB of gain error at ss_cold in the same
+       run. The noise bench divides the pseudo-resistor share by the
+       measured factor. The ff_hot run stays open under R9.
      - gain_35p5 to gain_53p6; noise, whose bench prints ``divider``.
    * - S2
      - Gain and noise were judged only in the channel configuration, on the

@@ -53,7 +53,43 @@ The ports of `biavel_chan` are listed below in their netlist order.
 
 ## 3. Results
 
-RESULTS_TABLE
+Every figure below comes from one CI run of commit 2c229e0 on 2026-12-24.
+Run "biavel" is `signoff run signoff/biavel.toml` and run "biavel_core" is
+`signoff run signoff/biavel_core.toml`, both on the schematic netlists, and
+the Run column names the run and its bench. The core is not drawn yet, so
+no figure comes from an extracted layout. At ff_hot the vb search cannot
+set the 1 Hz or 0.1 Hz high-pass corner (design review R9), so those runs
+are void and their rows stay open in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Run | Status |
+|---|---|---|---|---|---|---|
+| gain error at 40 Hz, 35.5 dB | ±0.5 dB | +0.008 dB | +0.177 dB | void | biavel, gain | open |
+| gain error at 40 Hz, 41.5 dB | ±0.5 dB | −0.011 dB | +0.157 dB | void | biavel, gain | open |
+| gain error at 40 Hz, 47.6 dB | ±0.5 dB | −0.017 dB | +0.151 dB | void | biavel, gain | open |
+| gain error at 40 Hz, 53.6 dB | ±0.5 dB | −0.005 dB | +0.164 dB | void | biavel, gain | open |
+| upper −3 dB corner, 47.6 dB | ≥ 1000 Hz | 4335 Hz | 3988 Hz | void | biavel, gain | open |
+| offset after trim, 27 C, 30 seeds | ±120 uV | +54.2 uV worst | – | – | biavel, trim | met |
+| offset at 0 C and 70 C, code from 27 C | ±500 uV | −138.7 uV worst | – | – | biavel, trim | met |
+| offset before trim, sigma of 30 seeds | no limit | 788 uV | – | – | biavel, trim | measured |
+| output shift after +300 mV step, 10 seeds | ±60 mV | +3.63 mV worst | +5.42 mV worst | void | biavel, step | open |
+| output shift after −300 mV step, 10 seeds | ±60 mV | +3.90 mV worst | +2.34 mV worst | void | biavel, step | open |
+| input-referred noise, 1 Hz to 1 kHz | ≤ 8 uVrms | 7.54 uVrms | 6.80 uVrms | void | biavel, noise | open |
+| noise stretch goal | ≤ 6 uVrms | 7.54 uVrms | 6.80 uVrms | void | biavel, noise | missed (stretch) |
+| lowest high-pass corner, stretch goal | ≤ 0.01 Hz | 0.0196 Hz | – | – | biavel, hpcorner | missed (stretch) |
+| loop phase margin, 35.5 dB, 5 pF | ≥ 55 deg | 84.5 deg | 84.0 deg | 84.9 deg | biavel, loop | met |
+| supply power, bench current excluded | ≤ 27 uW | 22.79 uW | – | – | biavel, power | met |
+| output against vref after supply ramp | ±60 mV | −0.45 mV | +2.92 mV | void | biavel, startup | open |
+| transient gain error on ±300 mV, every word, typical | ±0.5 dB | −0.173 dB worst | – | – | biavel, function | met |
+| transient gain error on ±300 mV, every word, corners | ±0.5 dB | −0.173 dB worst | +0.324 dB worst | void | biavel, function | open |
+| phase margin, core as drawn | ≥ 55 deg | 84.5 deg | 84.0 deg | 84.9 deg | biavel_core, loop | open, core not drawn (schematic figures) |
+| gain error, four words, core as drawn | ±0.5 dB | −0.017 dB worst | +0.177 dB worst | void | biavel_core, gain | open, core not drawn (schematic figures) |
+| noise, core as drawn | ≤ 8 uVrms | 7.54 uVrms | 6.80 uVrms | void | biavel_core, noise | open, core not drawn (schematic figures) |
+| model against transistors, 64 codes | ≤ 50 uV | – | – | – | – | open, model not written |
+| control logic bench, reset, timing, routing | 0 failures, slack ≥ 0 | – | – | – | – | open, logic not written |
+
+The open-loop gain A0 is 105.1 dB at tt (106.0 dB ss_cold, 105.3 dB
+ff_hot) and the gain-bandwidth 372 kHz at tt (338 kHz ss_cold, 400 kHz
+ff_hot), from the same loop run.
 
 ## 4. Use
 
