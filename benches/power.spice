@@ -12,33 +12,12 @@ print vpp_vpn_uv
 let supply_level = v(vdd)
 set supply = "$&supply_level"
 
-* vb rises while the response at 1 Hz is within 3 dB of the passband
-let corner_ratio = (1/sqrt(2)) * sqrt(1 + 40^2) / 40
-set corner_ratio = "$&corner_ratio"
-set vb_low = 0
-set vb_high = $supply
-repeat 16
-  let vb_try = ($vb_low + $vb_high) / 2
-  set vb_try = "$&vb_try"
-  alter vvb dc = $vb_try
-  ac lin 3 1 40
-  let response = mag(v(out)[0]) / mag(v(out)[2])
-  if response > $corner_ratio
-    set vb_low = $vb_try
-  else
-    set vb_high = $vb_try
-  end
-end
-let vb_1hz = ($vb_low + $vb_high) / 2
-alter vvb dc = $&vb_1hz
-print vb_1hz
-
-* the corner reached, on which every figure below rests
-ac dec 50 0.5 40
-let corner_db = vdb(out)[length(frequency) - 1] - 3.0103
-meas ac corner_hz when vdb(out)=$&corner_db rise=1 from=0.5 to=2
-let corner_error_pct = (corner_hz / 1 - 1) * 100
-print corner_error_pct
+* vb for the 1 Hz corner
+set corner_target = 1
+set vb_name = vb_1hz
+.endc
+.include highpass_search.spice
+.control
 
 * supply current averaged once settled
 tran 20u 20m 0 200u
