@@ -150,12 +150,20 @@ class Trim(unittest.TestCase):
         os.environ.clear()
         os.environ.update(self.saved)
 
+    def argv(self, temp):
+        return ["--header", str(self.folder / "header.spice"), "--netlist", str(self.folder / "cells.spice"),
+                "--folder", str(self.folder / "run"), "--temp", str(temp), "--vdd", "1.8", "--vref", "0.65"]
+
     def trim(self, temp=27.0, **fake):
         os.environ.update(fake)
-        argv = ["--header", str(self.folder / "header.spice"), "--netlist", str(self.folder / "cells.spice"),
-                "--folder", str(self.folder / "run"), "--temp", str(temp), "--vdd", "1.8", "--vref", "0.65"]
         with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
-            return biavel_trim.main(argv)
+            return biavel_trim.main(self.argv(temp))
+
+    def paths(self, case, temp=27):
+        """Arguments for a direct call of trim(), with the run folder made."""
+        (self.folder / "run").mkdir()
+        os.environ["FAKE_CHANNEL"] = str(CASES / case)
+        return biavel_trim.arguments(self.argv(temp))
 
     def written_code(self):
         return (self.folder / "run" / "trim_code.txt").read_text()
@@ -169,36 +177,21 @@ class Trim(unittest.TestCase):
         self.assertEqual(self.written_code(), "trim_code = 46\n")
 
     def test_figures_are_input_referred(self):
-        paths = biavel_trim.arguments(["--header", str(self.folder / "header.spice"),
-                                       "--netlist", str(self.folder / "cells.spice"),
-                                       "--folder", str(self.folder / "run"),
-                                       "--temp", "27", "--vdd", "1.8", "--vref", "0.65"])
-        (self.folder / "run").mkdir()
-        os.environ["FAKE_CHANNEL"] = str(CASES / "channel_positive.json")
+        paths = self.paths("channel_positive.json")
         result = biavel_trim.trim(paths, 27.0, 1.8, 0.65)
         self.assertAlmostEqual(result["offset_uv"], -30.0, delta=0.01)
         self.assertAlmostEqual(result["pretrim_uv"], 1300.0, delta=0.01)
 
     def test_gain_is_taken_where_out_is_linear(self):
         # 2.3 mV at 53.6 dB rails out at mid-scale, so only the trimmed code gives a usable gain
-        paths = biavel_trim.arguments(["--header", str(self.folder / "header.spice"),
-                                       "--netlist", str(self.folder / "cells.spice"),
-                                       "--folder", str(self.folder / "run"),
-                                       "--temp", "27", "--vdd", "1.8", "--vref", "0.65"])
-        (self.folder / "run").mkdir()
-        os.environ["FAKE_CHANNEL"] = str(CASES / "channel_saturated.json")
+        paths = self.paths("channel_saturated.json")
         result = biavel_trim.trim(paths, 27.0, 1.8, 0.65)
         self.assertEqual(result["trim_code"], 56)
         self.assertAlmostEqual(result["offset_uv"], -20.0, delta=0.01)
         self.assertAlmostEqual(result["gain_53p6"], 478.3)
 
     def test_judged_at_the_run_temperature(self):
-        paths = biavel_trim.arguments(["--header", str(self.folder / "header.spice"),
-                                       "--netlist", str(self.folder / "cells.spice"),
-                                       "--folder", str(self.folder / "run"),
-                                       "--temp", "70", "--vdd", "1.8", "--vref", "0.65"])
-        (self.folder / "run").mkdir()
-        os.environ["FAKE_CHANNEL"] = str(CASES / "channel_drift.json")
+        paths = self.paths("channel_drift.json", temp=70)
         cold, hot = biavel_trim.trim(paths, 0.0, 1.8, 0.65), biavel_trim.trim(paths, 70.0, 1.8, 0.65)
         self.assertEqual(cold["trim_code"], hot["trim_code"])
         self.assertAlmostEqual(hot["offset_uv"] - cold["offset_uv"], 70 * 4.0, delta=0.01)
