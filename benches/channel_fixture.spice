@@ -28,7 +28,9 @@ xrecelec  signal   elec     electrode
 * ------------------------------------------------------------------------
 * control pins
 * ------------------------------------------------------------------------
-vvb       vbdrive  0        dc 0.4
+* 0.55 V leaves the pseudo-resistors conducting at every corner, so the
+* operating point has a defined Vpn before any vb search
+vvb       vbdrive  0        dc 0.55
 rvb       vbdrive  vb       10k
 vfs       fsdrive  0        dc 0 pulse(0 0 1m 100n 100n 10m 1)
 rfs       fsdrive  fs       1k

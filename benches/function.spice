@@ -7,8 +7,6 @@ biavel function: transient gain at every word on a +-300 mV electrode offset
 
 .control
 op
-let vpp_vpn_uv = (v(elec) - v(xdut.xcore.vpn)) * 1e6
-print vpp_vpn_uv
 let supply_level = v(vdd)
 set supply = "$&supply_level"
 

@@ -7,8 +7,6 @@ biavel gain: 40 Hz gain error at every word, upper corner at 47.6 dB
 
 .control
 op
-let vpp_vpn_uv = (v(elec) - v(xdut.xcore.vpn)) * 1e6
-print vpp_vpn_uv
 let supply_level = v(vdd)
 set supply = "$&supply_level"
 
@@ -18,6 +16,14 @@ set vb_name = vb_1hz
 .endc
 .include highpass_search.spice
 .control
+
+* level shift at the operating point: follower and pseudo-resistor Vsg.
+* The drawn core's devices are renumbered by extraction, so the follower's
+* current is taken in the core block bench, and here its Vsg shows it on.
+op
+let follower_vsg_mv = (v(xdut.xcore.ls) - v(elec)) * 1e3
+let pseudo_vsg_mv = (v(elec) - v(xdut.xcore.vg)) * 1e3
+print follower_vsg_mv pseudo_vsg_mv
 
 * gain error at 40 Hz, every word
 alter vgain1 dc = 0

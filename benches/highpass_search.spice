@@ -1,18 +1,35 @@
 * ------------------------------------------------------------------------
-* highpass_search.spice   vb bisection for a set high-pass corner
+* highpass_search.spice   vb search for a set high-pass corner
 * ------------------------------------------------------------------------
 * Included between control sections, after the deck has set $supply, the
 * target corner $corner_target in Hz and $vb_name, the name vb is printed
 * under. It leaves vb at the corner and corner_hz as measured there.
 
 .control
-* vb rises while the response at the corner is within 3 dB of the passband
+* vb steps down from 1 V in 0.1 V steps until the response at the corner
+* is within 3 dB of the passband, then bisection closes on it. No trial
+* sits far below the corner, where Vpn is held through 1e14 ohm or more and
+* the operating point fails or takes a minute. Every corner's vb for 1 Hz
+* and 0.1 Hz lies under 0.6 V.
 let corner_span = 40 / $corner_target
 let corner_ratio = (1/sqrt(2)) * sqrt(1 + corner_span^2) / corner_span
 set corner_ratio = "$&corner_ratio"
 set vb_low = 0
 set vb_high = $supply
-repeat 16
+set vb_step = 1.0
+while $vb_step > 0.15
+  let vb_next = $vb_step - 0.1
+  set vb_step = "$&vb_next"
+  alter vvb dc = $vb_step
+  ac lin 3 $corner_target 40
+  let response = mag(v(out)[0]) / mag(v(out)[2])
+  if response > $corner_ratio
+    set vb_low = $vb_step
+    break
+  end
+  set vb_high = $vb_step
+end
+repeat 10
   let vb_try = ($vb_low + $vb_high) / 2
   set vb_try = "$&vb_try"
   alter vvb dc = $vb_try
@@ -28,6 +45,11 @@ let vb_set = ($vb_low + $vb_high) / 2
 alter vvb dc = $&vb_set
 let $vb_name = vb_set
 print $vb_name
+
+* leaks through the pseudo-resistors show at Vpn once vb is set
+op
+let vpp_vpn_uv = (v(elec) - v(xdut.xcore.vpn)) * 1e6
+print vpp_vpn_uv
 
 * the corner reached, on which every figure of the deck rests
 let corner_low = $corner_target / 2

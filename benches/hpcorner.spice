@@ -12,7 +12,10 @@ print vpp_vpn_uv
 let supply_level = v(vdd)
 set supply = "$&supply_level"
 
-* vb at 0 V leaves the replica sink off, the highest pseudo-resistance
+* vb at 0 V leaves the replica sink off, the highest pseudo-resistance.
+* Vpn is then held through about 1e15 ohm, and its operating point needs
+* more Newton steps than the default 100.
+option itl1=2000
 alter vvb dc = 0
 ac dec 10 1e-7 40
 let passband_db = vdb(out)[length(frequency) - 1]

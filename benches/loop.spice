@@ -22,7 +22,9 @@ xrecelec  body     elec     electrode
 * ------------------------------------------------------------------------
 * control pins, 35.5 dB, trim at mid-scale
 * ------------------------------------------------------------------------
-vvb       vbdrive  0        dc 0.4
+* 0.55 V leaves the pseudo-resistors conducting at every corner, so the
+* operating point has a defined Vpn before any vb search
+vvb       vbdrive  0        dc 0.55
 rvb       vbdrive  vb       10k
 vfs       fsdrive  0        dc 0
 rfs       fsdrive  fs       1k

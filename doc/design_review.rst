@@ -153,8 +153,88 @@ The first-cut core showed one further fault in the plan.
        decades, where the headroom at elec 0.35 V allows about 0.27 V of
        Vsg.
      - blocks noise, gain and DC-step rows at ff_hot
-     - Open. The gates need a level shift that can take them above elec,
-       for example a replica hung from an lvt follower on elec; this is an
-       architecture change and gets its own review.
-     - The noise, gain and DC-step rows at ff_hot, listed in
-       ``signoff/pending``.
+     - The replica hangs from ls, the source of an lvt follower on elec,
+       so the pseudo-resistor Vsg is the replica's Vsg less the
+       follower's and takes either sign. Section 5 has the review of this
+       change.
+     - The noise, gain and DC-step rows at ff_hot; the hpcorner bench
+       prints the lowest corner at every corner.
+
+5. Review of the gate drive and of the first cut
+------------------------------------------------
+
+The gate-drive change for R9 was reviewed by hand against an EKV fit to
+measured device tables, and the first cut's CI run was read with its DC-step
+waveforms. The findings and what the schematic now does about them are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The replica's current leaves ls, so the follower carries the feed
+       less the replica current. A w = 4, l = 4 replica needs 0.34 V at
+       10 nA, which leaves the follower about 50 pA, and a +300 mV step
+       cuts it off.
+     - blocks the function rows at +300 mV
+     - The replica is a stack of sixteen w = 0.42, l = 20 lvt devices fed
+       from a four-device 15 nA feed. In simulation a stack of four
+       needed about 7 nA at ss_cold for 1 Hz, most of a 10 nA feed.
+     - function_corners at both offsets; core_tb prints
+       ``follower_share`` at elec 0.35, 0.65 and 0.95 V with fs low and
+       high, at tt and at the crossings, and the gain bench prints the
+       follower's Vsg on the drawn core.
+   * - R11
+     - A settle sink gated by vb drains ls through the replica while fs
+       is high, the follower turns off and vg then needs 10 to 20 ms to
+       climb back after release.
+     - risks the DC-step rows
+     - A fixed 1 nA settle sink on vg, mirrored from its own reference,
+       and a matched 1 nA added to the feed while fs is high.
+     - dc_step_up and dc_step_down at every corner and seed.
+   * - R12
+     - At ss_cold, 1.71 V and elec 0.35 V the 1 Hz corner puts vg near
+       0.06 V and the replica sink out of saturation.
+     - costs margin
+     - Pseudo-resistors of w = 1.26 need +0.26 V of Vsg at ss_cold, which
+       puts vg at 0.09 V, where the sink keeps about 97% of its current in
+       weak inversion. The budget's 0.1 V is still missed by about 7 mV
+       and is recorded as such.
+     - function_corners and dc_step_down at ss_cold; core_tb's
+       ``replica_sink_vds_mv_0p35`` at the crossings.
+   * - R13
+     - The taps were scaled for the tt divider, so the corner spread of
+       the divider and the loop error summed to 0.63 dB at ff_hot.
+     - the budget did not close
+     - The taps are scaled for the middle of the gain errors measured at
+       the three corners, pair B's larger gm included.
+     - gain_35p5 to gain_53p6 and core_gain_35p5 to core_gain_53p6.
+   * - R14
+     - Junctions at zero bias on Vpn conduct about 4e-12 S at 70 C, as
+       much as the pseudo-resistors at 0.1 Hz, and make 4kTG of noise that
+       .noise does not show, while the old correction took R from the
+       pseudo-resistors alone.
+     - a wrong noise figure at ff_hot
+     - The noise bench measures the whole resistance at Vpn with a test
+       current at a hundredth of the corner and uses it in the
+       correction. At ff_hot it reads 1.5e11 ohm where the
+       pseudo-resistors alone give 4.3e11 ohm.
+     - noise and core_noise; the bench prints ``vpn_ohm``.
+   * - R15
+     - The passband gain moved about 0.5 dB per volt of electrode offset.
+       Simulation put the cause in pair A's tail, whose current fell
+       5.4% per volt as its drain followed elec, so gm A moved against
+       gm B.
+     - left 0.07 dB of margin at ff_hot
+     - Each tail is a self-cascode: the long pfet_01v8 under an lvt
+       w = 52, l = 2 device on the same gate. Its current moves 0.2% from
+       elec 0.35 V to 0.95 V at tt, and the function bench at tt now
+       spans 0.07 dB over both offsets where it spanned 0.31 dB.
+     - function_corners at both offsets and every corner.
+

@@ -16,23 +16,25 @@ corner.
    Fix: the ladder generator places its taps for a gain 1/0.8571 higher.
    ``signoff sim`` then gave gain errors of -0.017 to +0.008 dB at tt.
 
-1.2 High-pass corner cannot be set at ff_hot (open)
+1.2 High-pass corner cannot be set at ff_hot
    Cause: a diode-connected replica cannot take the pseudo-resistor gates
    above elec, and at ff, 70 C the two lvt pseudo-resistors measure only
    3.8e9 ohm at Vsg = 0, a corner of 3.6 Hz. Standard-threshold devices
    fix ff but need about 0.5 V of Vsg at ss, which elec at 0.35 V cannot
    give.
-   Open: the gate drive needs a level shift above elec. The rows that need
-   a 1 Hz or 0.1 Hz corner at ff_hot stand in ``signoff/pending``.
+   Fix: the replica hangs from ls, the source of an lvt follower on elec,
+   so the pseudo-resistor Vsg is the difference of two Vsg and takes
+   either sign. ``signoff sim`` at ff_hot then set 1 Hz at vb = 0.265 V
+   with Vsg = -91 mV, and the lowest corner there is 0.076 Hz.
 
 1.3 Pseudo-resistor noise under-reported by ``.noise``
    Cause: at Vds = 0 the kit's lvt model gives about an eighth of 4kT/R.
    A lone pseudo-resistor of 7e9 ohm gave 3.83 uV/rtHz where 10.8 was
    expected.
    Fix: the noise bench replaces the pseudo-resistor share of the
-   integrated noise by 4kTR (fc/d)^2 (1/f1 - 1/f2), with R from the
-   devices' gds at the operating point and d the measured Vpn divider, and
-   prints the uncorrected figure beside it.
+   integrated noise by 4kTR (fc/d)^2 (1/f1 - 1/f2), with d the measured
+   Vpn divider, and prints the uncorrected figure beside it. R is the
+   whole resistance at Vpn (1.11).
 
 1.4 Trim step 141 uV instead of 95 uV
    Cause: the input devices give 18.9 uS at 1 uA, not the 28 uS of the
@@ -73,6 +75,79 @@ corner.
    Cause: gates at L = 0.15 um drew 300 nA of static current at ff, 70 C.
    Fix: every decode device is L = 0.35 um, which draws 0.36 nA there.
 
+1.11 Noise correction with the pseudo-resistors' resistance alone
+   Cause: at ff_hot the zero-bias junctions on Vpn conduct about 4e-12 S,
+   as much as the pseudo-resistors at 0.1 Hz. The correction took R from
+   the pseudo-resistors' gds, 4.3e11 ohm, and gave 12.3 uVrms at ff_hot.
+   Fix: the bench measures the whole resistance at Vpn with a test current
+   at a hundredth of the corner, 1.5e11 ohm there, which gave 7.55 uVrms.
+
+1.12 Tail bias flicker in the noise
+   Cause: the tail current's flicker moves pair A's source, and the Vpn
+   gate follows through its gate capacitance while the Vpp gate is held.
+   The bias block's 32 um2 ip1 sink gave 3.5 uV and the two reference
+   units 1.8 uV each at ff_hot, of 5.8 uVrms before the pseudo-resistor
+   correction.
+   Fix: the reference units are pairs of 16/16 devices in series and the
+   ip1 sink four 32/16 devices, same W/L, 16 and 64 times the area, and
+   the tail reference in the core is two 50/10 devices in series.
+
+1.13 Noise 7.55 uVrms at ff_hot against a 7.4 uVrms aim
+   Cause: after 1.12 the pairs' thermal noise and the folding sinks'
+   noise remained, 4.0 uVrms beside 6.4 uVrms from the pseudo-resistors.
+   Fix: tails of 2.5 uA and folding sinks of 3.6 uA, for 23.2 uW at tt,
+   which gave 7.32 uVrms.
+
+1.14 Follower feed five times its design value
+   Cause: a single w = 1.5, l = 10 pfet on ip1 carried 67 nA where its
+   W/L gave 30 nA, because narrow devices carry more current than their
+   W/L. With 67 nA the follower's Vsg at ss_cold left the feed 0.05 V at
+   elec 0.95 V.
+   Fix: four w = 1, l = 10 devices in series, 15 nA at every corner.
+
+1.15 Replica drawing most of the feed at ss_cold
+   Cause: a stack of four and then of eight w = 0.42, l = 20 replicas
+   needed 7 nA and 3.3 nA at ss_cold for 1 Hz, against a 10 nA feed.
+   Fix: a stack of sixteen from a 15 nA feed. The follower keeps 0.86 of
+   its feed at ss_cold and 0.96 at tt.
+
+1.16 Gain 0.5 dB per volt of electrode offset
+   Cause: pair A's tail current fell 5.4% per volt as its drain followed
+   elec, so gm A moved against gm B (design review R15).
+   Fix: each tail is a self-cascode with an lvt top device on the same
+   gate. The function bench at tt spanned 0.07 dB over the two offsets
+   where it spanned 0.31 dB.
+
+1.17 Pre-trim offset sigma of 0.79 mV
+   Cause: the mirror devices of 160 um2 and pair B of 1600 um2 a device.
+   A regression of the offset on each device's threshold over 40 seeds
+   gave 437 uV from pair A, 388 uV from pair B and 178 uV from the mirror.
+   Fix: mirror devices of two 16/20 in series and pair B of 4800 um2 a
+   side, which gave 530 uV over the same 40 seeds. A single w = 1200
+   device has no model bin (the lvt bins stop at w = 1000), so each side
+   is two halves.
+
+1.18 Gain 0.70 dB low at tt after pair B grew
+   Cause: pair B at three times pair A's width runs deeper in weak
+   inversion, and its larger gm lowers the closed-loop gain.
+   Fix: the taps are scaled by 0.7896, for the middle of the errors
+   measured at tt, ss_cold and ff_hot.
+
+1.19 Operating point failing at ss_cold
+   Cause: with vb at the fixture's 0.4 V, and at the low trials of the vb
+   bisection, Vpn is held through 1e14 ohm or more. The operating point
+   fell back to a transient that ended 1.7 mV off at Vpn, or failed, and
+   a gain run at ss_cold took seven minutes.
+   Fix: the fixture and the loop bench start at vb = 0.55 V, and the
+   search steps vb down from the supply in 0.1 V steps before it bisects,
+   so no trial lies far below the corner.
+
+1.20 Lowest corner read as 27.6 Hz at tt
+   Cause: at vb = 0 the operating point fell back to a transient, which
+   left Vpn unsettled and the output off its level.
+   Fix: the hpcorner bench allows 2000 Newton steps for that operating
+   point. It then read 6.0e-4 Hz at tt.
+
 2. Testbenches
 --------------
 
@@ -108,3 +183,13 @@ corner.
    circuit.
    Fix: every deck keeps ngspice's default stepping options, which find
    the settled bias point directly.
+
+2.7 Failed block benches counted as passed
+   Cause: the block bench runner matched errors with ``\b``, which in a
+   Tcl regular expression is a backspace, so no error line ever matched.
+   Fix: the pattern uses ``\y``, and a failed measure fails the run.
+
+2.8 Core loop bench with the pseudo-resistors off
+   Cause: its fixed vb of 0.38 V left the new gate drive's pseudo-resistors
+   off, so Vpn had no operating point.
+   Fix: the bench holds fs high, and the transmission gate sets Vpn.

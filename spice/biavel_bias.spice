@@ -7,9 +7,13 @@
 * ---------------------------------------------------------------- nmos reference
 * The ibias pin is the bottom gate. Its cascode holds the bottom drains one
 * cascode level below ncascode, as in every nmos output.
+* The tail current's flicker reaches Vpn through pair A's gate capacitance,
+* so the reference and the ip1 sink are quiet units of large area.
 
-xreference_a        reference_drain  ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58    $ unit sink, 0.5 uA
-xreference_b        reference_drain  ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58    $ unit sink, 0.5 uA
+xreference_a1       reference_a      ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=4.64   as=4.64   pd=32.58   ps=32.58     $ quiet unit: two 16/16 in series, W/L of the 4/8 unit, 16 times its area
+xreference_a2       reference_drain  ibias     reference_a      vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=4.64   as=4.64   pd=32.58   ps=32.58
+xreference_b1       reference_b      ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=4.64   as=4.64   pd=32.58   ps=32.58     $ same as reference A
+xreference_b2       reference_drain  ibias     reference_b      vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=4.64   as=4.64   pd=32.58   ps=32.58
 xreference_cascode  ibias            ncascode  reference_drain  vss  sky130_fd_pr__nfet_01v8  l=2  w=64   ad=18.56  as=18.56  pd=128.58  ps=128.58  $ weak inversion, low vgs
 
 * ---------------------------------------------------------------- nmos cascode bias
@@ -30,7 +34,10 @@ xfeed_3             feed_2           pcascode  feed_3           vdd  sky130_fd_p
 xfeed_4             feed_3           pcascode  vdd              vdd  sky130_fd_pr__pfet_01v8  l=8  w=1    ad=0.29   as=0.29   pd=2.58    ps=2.58
 
 * ---------------------------------------------------------------- nmos sinks
-xip1                ip1_drain        ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58    $ unit sink, 0.5 uA
+xip1_1              ip1_1            ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=16 w=32   ad=9.28   as=9.28   pd=64.58   ps=64.58     $ quietest unit: four 32/16 in series, W/L 0.5, 0.5 uA
+xip1_2              ip1_2            ibias     ip1_1            vss  sky130_fd_pr__nfet_01v8  l=16 w=32   ad=9.28   as=9.28   pd=64.58   ps=64.58
+xip1_3              ip1_3            ibias     ip1_2            vss  sky130_fd_pr__nfet_01v8  l=16 w=32   ad=9.28   as=9.28   pd=64.58   ps=64.58
+xip1_4              ip1_drain        ibias     ip1_3            vss  sky130_fd_pr__nfet_01v8  l=16 w=32   ad=9.28   as=9.28   pd=64.58   ps=64.58
 xip1_cascode        ip1              ncascode  ip1_drain        vss  sky130_fd_pr__nfet_01v8  l=2  w=32   ad=9.28   as=9.28   pd=64.58   ps=64.58   $ half the reference cascode
 xip2                ip2_drain        ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58    $ unit sink, 0.5 uA
 xip2_cascode        ip2              ncascode  ip2_drain        vss  sky130_fd_pr__nfet_01v8  l=2  w=32   ad=9.28   as=9.28   pd=64.58   ps=64.58   $ half the reference cascode

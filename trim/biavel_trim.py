@@ -33,18 +33,33 @@ MID_CODE = 32
 WORD_35P5 = (0, 0)
 WORD_53P6 = (1, 1)
 CORNER_HZ = 1.0
-SEARCH_STEPS = 16
+SEARCH_STEPS = 10
 
 # ------------------------------------------------------------------------
 # deck
 # ------------------------------------------------------------------------
 
-# vb rises while the response at the corner frequency is within 3 dB of the passband
+# vb steps down from 1 V in 0.1 V steps until the response at the corner
+# frequency is within 3 dB of the passband, then bisection closes on it, so
+# no trial leaves Vpn floating far below the corner
 VB_SEARCH = """\
 let corner_ratio = (1/sqrt(2)) * sqrt(1 + (40/{corner})^2) / (40/{corner})
 set corner_ratio = "$&corner_ratio"
 set vb_low = 0
 set vb_high = {vdd}
+set vb_step = 1.0
+while $vb_step > 0.15
+  let vb_next = $vb_step - 0.1
+  set vb_step = "$&vb_next"
+  alter vvb dc = $vb_step
+  ac lin 3 {corner} 40
+  let response = mag(v(out)[0]) / mag(v(out)[2])
+  if response > $corner_ratio
+    set vb_low = $vb_step
+    break
+  end
+  set vb_high = $vb_step
+end
 repeat {steps}
   let vb_try = ($vb_low + $vb_high) / 2
   set vb_try = "$&vb_try"
