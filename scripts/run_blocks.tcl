@@ -1,51 +1,55 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------
-# run_blocks.tcl   runs the block testbenches with the kit's library
+# run_blocks.tcl   runs the block testbenches at the typical corner
 # ------------------------------------------------------------------------
 # Usage: tclsh scripts/run_blocks.tcl output_folder ?bench ...?
 
-set root   [file dirname [file dirname [file normalize [info script]]]]
-set output [file normalize [lindex $argv 0]]
+source [file join [file dirname [file normalize [info script]]] blocks.tcl]
+
+set output [lindex $argv 0]
 set wanted [lrange $argv 1 end]
 if {$output eq ""} {
     puts stderr "usage: tclsh scripts/run_blocks.tcl output_folder ?bench ...?"
     exit 2
 }
+set output [file normalize $output]
 
-set benches [lsort [glob -directory [file join $root benches blocks] *_tb.spice]]
+set benches [lsort [glob -directory [file join $blocks::root benches blocks] *_tb.spice]]
 if {[llength $wanted]} {
     set benches [lmap bench $benches {
         expr {[file rootname [file tail $bench]] in $wanted ? $bench : [continue]}
     }]
 }
 
+set typical [dict create name tt process tt supply 1.8 temperature 27 res nominal cap nominal]
+if {[catch {blocks::header $typical} header]} {
+    puts stderr "block benches: $header"
+    exit 1
+}
+
+# ------------------------------------------------------------------------
+# runs, one at a time
+# ------------------------------------------------------------------------
+
+set runs [lmap bench $benches {
+    set name [file rootname [file tail $bench]]
+    dict create key $name bench $bench folder [file join $output $name] header $header
+}]
+set results [blocks::run_all $runs 1]
+
 set passed 0
 set failed 0
-foreach bench $benches {
-    set name   [file rootname [file tail $bench]]
-    set folder [file join $output $name]
-    file mkdir $folder
-
-    # one thread a run, no KLU
-    set init [open [file join $folder .spiceinit] w]
-    puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-    close $init
-
-    set status [catch {
-        exec -ignorestderr sh -c "cd '$folder' && ngspice -b '$bench' > run.log 2>&1"
-    } message]
-    set log [read [set channel [open [file join $folder run.log]]]][close $channel]
-
-    # a crash, a simulator error or a silent run is a failure
-    set errors [regexp -all -line -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small} $log]
-    set figures [regexp -all -line -inline {^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.eE]+\s*$} $log]
-    if {$status || $errors || ![llength $figures]} {
-        puts "$name: FAILED (exit $status, $errors error lines, [llength $figures] figures); see $folder/run.log"
+foreach run $runs {
+    set name    [dict get $run key]
+    set result  [dict get $results $name]
+    set figures [dict get $result figures]
+    if {[dict get $result status] ne "ran"} {
+        puts "$name: FAILED ([dict get $result reason]); see [dict get $run folder]/run.log"
         incr failed
     } else {
-        puts "$name: [llength $figures] figures"
-        foreach line $figures {
-            puts "    [string trim $line]"
+        puts "$name: [dict size $figures] figures"
+        dict for {figure value} $figures {
+            puts "    $figure = $value"
         }
         incr passed
     }

@@ -3,13 +3,14 @@ biavel bias mirror block bench
 * bias_tb.spice   bias mirror currents over supply, pins and start-up
 * ------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* kit models, .temp and the supply param from the runner's corner.spice
+.include corner.spice
 .include ../../spice/biavel_bias.spice
 .option gmin=1e-15
-.temp 27
+.csparam run_supply = {supply}
 
 * ---------------------------------------------------------------- supply
-vdd           vdd       0          dc 1.8  pwl(0 0 20u 1.8)
+vdd           vdd       0          dc {supply}  pwl(0 0 20u {supply})
 vsupply_bias  vdd       vdd_bias   0
 vsupply_dac   vdd       vdd_dac    0
 
@@ -43,7 +44,7 @@ xload_idac idac_load idac_load vdd_dac vdd_dac  sky130_fd_pr__pfet_01v8  l=20  w
 * current against pin voltage. Its own supply stays on during the ramp.
 
 xsweep  ibias_sweep  ip_pin  ip_pin  in_pin  in_pin  idac_pin  vdd_sweep  0  biavel_bias
-vsupply_sweep vdd_sweep 0          1.8
+vsupply_sweep vdd_sweep 0          {supply}
 ibench_sweep  vdd_sweep ibias_sweep  1u
 vip_pin       ip_pin    0          1.0
 vin_pin       in_pin    0          0.6
@@ -61,8 +62,8 @@ let in_worst   = vector(3)
 let idac_worst = vector(3)
 let index = 0
 
-* supply points
-foreach supply 1.71 1.8 1.89
+* supply points, the run's own in the middle
+foreach supply 1.71 $&run_supply 1.89
   alter vdd dc = $supply
   alter vsupply_sweep dc = $supply
   op
@@ -87,7 +88,7 @@ foreach supply 1.71 1.8 1.89
   let index = index + 1
 end
 
-* figures at 1.8 V
+* figures at the run's supply
 let nominal_ip1  = ip1_na[1]
 let nominal_ip2  = ip2_na[1]
 let nominal_in1  = in1_na[1]

@@ -1,18 +1,15 @@
 biavel core open-loop bench, loop broken at vnp
-* ============================================================================
-* core_loop_tb.spice
-* Core open-loop gain and loop margin, typical corner
-* ============================================================================
+* ------------------------------------------------------------------------
+* core_loop_tb.spice   core open-loop gain and loop margin
+* ------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* kit models, .temp and the supply param from the runner's corner.spice
+.include corner.spice
 .include ../../spice/biavel_core.spice
-
 .option gmin=1e-15
-.temp 27
 
-.param supply = 1.8
 .param offset = 0
-.param vbias  = 0.38
+.param vbias  = 0.4
 
 * ----------------------------------------------------------------------------
 * Supplies and reference
@@ -58,35 +55,43 @@ iin2          aux      in2      0.5u
 itrim_a       aux      trim_a   42.5n
 itrim_b       aux      trim_b   42.5n
 
+* Fast settle is held on so that the transmission gate, not the
+* pseudo-resistors, holds vpn at elec. The operating point then does not
+* hang on vb, which would need its own search at every corner. vpn carries
+* no test signal here.
 vvb           vb       0        {vbias}
-vfs           fs       0        0
-vfsb          fsb      0        {supply}
+vfs           fs       0        {supply}
+vfsb          fsb      0        0
 
 xcore elec vref vnp vb fs fsb ip1 ip2 in1 in2 trim_a trim_b out vdd 0 biavel_core
 
 .control
 set noaskquit
 
-foreach level 0 -0.3 0.3
-  alterparam offset = $level
+* elec at 0.35, 0.65 and 0.95 V
+set index = 0
+foreach tag 0p35 0p65 0p95
+  let level = 0.3 * $index - 0.3
+  alterparam offset = $&level
   reset
   ac dec 20 1m 100Meg
 
   * open-loop gain from vnp, which is the inverting input
   let open_loop  = -v(out) / v(vnp)
   let open_db    = db(open_loop)
-  meas ac a0_db find open_db at=1m
-  meas ac gbw_hz when open_db=0
+  meas ac a0_db_$tag find open_db at=1m
+  meas ac gbw_hz_$tag when open_db=0
 
   * loop gain through the ladder tap
   let loop_gain  = -v(tap) / v(vnp)
   let loop_db    = db(loop_gain)
   let loop_phase = 180 / pi * cph(loop_gain)
-  meas ac crossover_hz when loop_db=0
-  meas ac phase_at_crossover find loop_phase when loop_db=0
-  let pm_deg     = 180 + phase_at_crossover
-  echo "elec_offset_v = $level"
-  print a0_db gbw_hz crossover_hz pm_deg
+  meas ac crossover_hz_$tag when loop_db=0
+  meas ac crossover_deg_$tag find loop_phase when loop_db=0
+  let pm_deg     = 180 + crossover_deg_$tag
+  echo "pm_deg_$tag = $&pm_deg"
+  let next = $index + 1
+  set index = "$&next"
 end
 .endc
 

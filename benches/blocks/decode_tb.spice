@@ -3,12 +3,12 @@ biavel_decode block bench
 * decode_tb.spice   decode truth table, overlap and static current
 * ------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* kit models, .temp and the supply param from the runner's corner.spice
+.include corner.spice
 .include ../../spice/biavel_decode.spice
 .option gmin=1e-15 noinit
-.temp 27
 
-.param vdd  = 1.8
+.param vdd  = {supply}
 .param vref = 0.65
 
 * ---------------------------------------------------------------- supplies

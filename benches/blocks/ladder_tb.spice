@@ -3,14 +3,14 @@ biavel_ladder block bench
 * ladder_tb.spice   tap ratios, string and switch resistance
 * ------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* kit models, .temp and the supply param from the runner's corner.spice
+.include corner.spice
 .include ../../spice/biavel_ladder.spice
 .include ../../spice/biavel_decode.spice
 .option gmin=1e-15
-.temp 27
 
 * scale must match the argument given to scripts/gen_ladder.tcl
-.param vdd   = 1.8
+.param vdd   = {supply}
 .param vref  = 0.65
 .param scale = 1.0
 .csparam scale = {scale}

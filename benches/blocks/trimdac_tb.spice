@@ -3,17 +3,15 @@ biavel trim DAC block bench
 * trimdac_tb.spice   trim DAC transfer, steps and linearity
 * ------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* kit models, .temp and the supply param from the runner's corner.spice
+.include corner.spice
 .include ../../spice/biavel_bias.spice
 .include ../../spice/biavel_trimdac.spice
 .option gmin=1e-15
-.temp 27
 
 * Trapezoidal integration leaves a slow spurious current on the trim nodes
 * after each logic edge, so the transient uses gear.
 .option method=gear
-
-.param supply = 1.8
 
 * ---------------------------------------------------------------- supply
 vdd           vdd       0          {supply}
