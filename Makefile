@@ -1,21 +1,24 @@
 # ------------------------------------------------------------------------
 # Makefile   biavel build, simulation and tests
 # ------------------------------------------------------------------------
-SIGNOFF ?= signoff
-BUILD   := build
+SIGNOFF    ?= signoff
+PYTHON_EXE ?= python3
+BUILD      := build
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CHANNEL_BENCHES := gain loop power noise hpcorner step startup function trim
 
-.PHONY: all build sim test signoff blocks clean
+.PHONY: all build sim test signoff blocks crossings layout layout-png clean
 
 all: build
 
 # ------------------------------------------------------------------------
-# generated netlists, rebuilt for sign-off to compare with the committed ones
+# generated netlists, rebuilt for sign-off to compare with the committed
+# ones, and the drawn core's GDS
 # ------------------------------------------------------------------------
 GENERATED := biavel_ladder biavel_trimdac
 
-build: $(GENERATED:%=$(BUILD)/gen/%.spice)
+build: $(GENERATED:%=$(BUILD)/gen/%.spice) $(BUILD)/layout/biavel_core.gds
 
 $(BUILD)/gen/biavel_ladder.spice: scripts/gen_ladder.tcl
 	mkdir -p $(dir $@)
@@ -29,13 +32,17 @@ $(BUILD)/gen/biavel_trimdac.spice: scripts/gen_trimdac.tcl
 # the channel at typical
 # ------------------------------------------------------------------------
 sim: build
-	$(SIGNOFF) sim signoff/biavel.toml $(CHANNEL_BENCHES) --corner tt
+	$(SIGNOFF) sim signoff/biavel.toml $(CHANNEL_BENCHES) --corner tt --samples 0
 
 # ------------------------------------------------------------------------
 # tests and sign-off
 # ------------------------------------------------------------------------
+# both suites run, and either one failing fails the target
 test: build
-	python3 tests/run.py
+	status=0; \
+	python3 tests/run.py                || status=1; \
+	tclsh tests/test_noise_rank.tcl     || status=1; \
+	exit $$status
 
 signoff: build
 	$(SIGNOFF) run signoff/biavel.toml
@@ -46,6 +53,26 @@ signoff: build
 # ------------------------------------------------------------------------
 blocks:
 	tclsh scripts/run_blocks.tcl $(BUILD)/blocks
+
+# block benches at the corner crossings, outside CI
+crossings:
+	tclsh scripts/run_crossings.tcl $(BUILD)/crossings doc/crossings.rst
+
+# ------------------------------------------------------------------------
+# drawn core, GDS and picture
+# ------------------------------------------------------------------------
+layout: $(BUILD)/layout/biavel_core.gds
+
+$(BUILD)/layout/biavel_core.gds: layout/biavel_core.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/biavel_core.tcl \
+		< /dev/null > $(BUILD)/layout/biavel_core.log 2>&1
+	@test -s $@ || (tail -20 $(BUILD)/layout/biavel_core.log; exit 1)
+	@grep '^biavel_core:' $(BUILD)/layout/biavel_core.log
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/biavel_core.gds doc/biavel_core_layout.png 900
 
 clean:
 	rm -rf $(BUILD)
