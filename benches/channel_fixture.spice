@@ -52,6 +52,23 @@ vtrim0    t0drive  0        dc 0
 rtrim0    t0drive  trim0    1k
 
 * ------------------------------------------------------------------------
+* operating point guess
+* ------------------------------------------------------------------------
+* Typical levels of the bias and core nodes. Without them every operating
+* point of the channel falls back to gmin stepping, which takes five times
+* as long; they are released once Newton iteration starts.
+.nodeset v(xdut.ip1)={vdd-1.08}       v(xdut.ip2)={vdd-0.946}
++        v(xdut.in1)=0.777            v(xdut.in2)=0.923
++        v(xdut.idac)=0.96            v(xdut.trim_a)=0.313
++        v(xdut.trim_b)=0.311         v(xdut.vnp)={vref}
++        v(xdut.xbias.ncascode)=0.709 v(xdut.xbias.pcascode)=0.572
++        v(xdut.xbias.pgate)=0.664    v(xdut.xbias.reference_drain)=0.193
++        v(xdut.xcore.stage1)=0.614   v(xdut.xcore.mirror)={vdd-0.78}
++        v(xdut.xcore.vpn)={vref}     v(xdut.xcore.tail_a)={vref+0.36}
++        v(xdut.xcore.tail_b)={vref+0.30}
++        v(ibias)=0.606               v(out)={vref}
+
+* ------------------------------------------------------------------------
 * channel and ADC load
 * ------------------------------------------------------------------------
 xdut      elec vref vb fs gain1 gain0 trim5 trim4 trim3 trim2 trim1 trim0
