@@ -195,8 +195,8 @@ listed in the table below.
        is high, the follower turns off and vg then needs 10 to 20 ms to
        climb back after release.
      - risks the DC-step rows
-     - A fixed 1 nA settle sink on vg, mirrored from its own reference,
-       and a matched 1 nA added to the feed while fs is high.
+     - No current drains ls while fs is high: the plan's fixed settle
+       current was built and then removed (R16).
      - dc_step_up and dc_step_down at every corner and seed.
    * - R12
      - At ss_cold, 1.71 V and elec 0.35 V the 1 Hz corner puts vg near
@@ -237,4 +237,34 @@ listed in the table below.
        elec 0.35 V to 0.95 V at tt, and the function bench at tt now
        spans 0.07 dB over both offsets where it spanned 0.31 dB.
      - function_corners at both offsets and every corner.
+
+6. Change to the plan: no settle current on vg
+----------------------------------------------
+
+The plan's fix for R11 added a fixed settle current that pulls vg down while
+fs is high, with the same current added to the feed. Built and run, it
+failed the case below, so the schematic departs from the plan there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - ff_hot, 1 Hz, 35.5 dB, +300 mV and -300 mV steps. A 1 nA settle
+       sink pulled vg 0.34 V down while fs was high, which took the
+       pseudo-resistors from Vsg = -0.09 V into inversion. At release
+       their channel charge reached Vpn, 0.38 mV there, and out stood
+       14.7 mV and 14.3 mV low 100 ms after the steps, where the run
+       without the sink gave +0.55 mV and -0.58 mV.
+     - costs most of the DC-step margin at ff_hot
+     - No settle current. vg follows an electrode step within the step,
+       through the pseudo-resistors' gates to their elec wells and the
+       replica's gates to ls, as the waveforms of elec - vg at ff_hot
+       show for both steps. The transmission gate alone resets Vpn.
+     - dc_step_up and dc_step_down at every corner and seed.
 

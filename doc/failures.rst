@@ -148,6 +148,14 @@ corner.
    Fix: the hpcorner bench allows 2000 Newton steps for that operating
    point. It then read 6.0e-4 Hz at tt.
 
+1.21 Output 14.7 mV low 100 ms after a step at ff_hot
+   Cause: the fixed 1 nA settle sink on vg pulled the pseudo-resistors
+   into inversion while fs was high, and at release their channel charge
+   moved Vpn by 0.38 mV (design review R16).
+   Fix: no settle current. vg follows the step through the gate
+   capacitance to elec and ls, and ``signoff sim`` at ff_hot then gave
+   +0.55 mV and -0.58 mV for the two steps.
+
 2. Testbenches
 --------------
 

@@ -142,6 +142,14 @@ if {![regexp {ngspice-\S+} $banner simulator]} {
     set simulator ngspice
 }
 
+# the commit the records were made from, marked when the tree differs
+if {[catch {exec git -C $blocks::root describe --always --dirty --abbrev=7} commit]} {
+    set commit "an unknown commit"
+} else {
+    set commit "commit $commit"
+}
+set day [clock format $started -format %Y-%m-%d -gmt 1]
+
 # ------------------------------------------------------------------------
 # console summary
 # ------------------------------------------------------------------------
@@ -243,7 +251,8 @@ append text "script writes from the kit's parameter files under ``\$PDK_ROOT`` (
 append text "resistor and capacitor corners set apart, ``.temp`` and the ``supply``\n"
 append text "parameter). The benches keep gmin at 1e-15 S. The logs are kept in\n"
 append text "``build/crossings/<crossing>/<bench>/run.log``. The records below come\n"
-append text "from [llength $runs] runs that took $elapsed s on $jobs cores.\n\n"
+append text "from [llength $runs] runs of $commit on $day, which took $elapsed s\n"
+append text "on $jobs cores.\n\n"
 if {$changed} {
     append text "**A netlist under spice/ changed during these runs, so the columns may\n"
     append text "compare different circuits. The records must be made again.**\n\n"

@@ -16,7 +16,7 @@ blocks, one file each, as shown below.
 
     elec ──┬───────────────────────────────► Vpp ┐
            │   ┌── pseudo-R (2 series lvt PMOS) ┐│        ┌──────────┐
-           ├───┤ gates on a replica from elec   ├┼► Vpn   │   DDA    ├──┬──► out (5 pF)
+           ├───┤ gates on a follower + replica  ├┼► Vpn   │   DDA    ├──┬──► out (5 pF)
            │   └── TG across, driven by fs ─────┘│  10 pF │  folded  │  │
            │                        MIM to vref ─┘        │ cascode  │  │
     vref ──┼───────────────────────────────────► Vnn      │ + Miller │  │
@@ -29,7 +29,7 @@ blocks, one file each, as shown below.
 
 | Block | File | Contents |
 |---|---|---|
-| core | `spice/biavel_core.spice` | DDA with its pseudo-resistors, replica, transmission gate and MIM; the leaf to be drawn |
+| core | `spice/biavel_core.spice` | DDA with its pseudo-resistors, their gate drive (an lvt follower on elec and a sixteen-device replica stack), transmission gate and MIM; drawn by `layout/biavel_core.tcl` |
 | bias | `spice/biavel_bias.spice` | wide-swing cascode mirrors from the bench current |
 | ladder | `spice/biavel_ladder.spice` | res_high_po string with NMOS tap switches (written by `scripts/gen_ladder.tcl`) |
 | trimdac | `spice/biavel_trimdac.spice` | 6-bit binary-weighted current steering (written by `scripts/gen_trimdac.tcl`) |
@@ -94,34 +94,42 @@ ff_hot), from the same loop run.
 ## 4. Use
 
 Two commands cover normal work. `make sim` runs every channel testbench at
-the typical corner through `signoff sim` and prints its figures. `make test`
-rebuilds the generated netlists and runs the production trim's unit tests.
+the typical corner through `signoff sim`, without mismatch samples, and
+prints its figures. `make test` rebuilds the generated netlists and the
+drawn core's GDS, and runs the unit tests of the production trim and of
+the noise bench's ranking script.
 
     make sim
     make test
 
-`make signoff` runs the whole sign-off, and `make blocks` runs the block
-testbenches in `benches/blocks` with plain ngspice. CI runs `.ci/run`, which
-calls `make test`, then `signoff run` on each configuration in `signoff/`,
-and prints the open items of `signoff/pending`.
+`make signoff` runs the whole sign-off on both configurations. `make blocks`
+runs the block testbenches in `benches/blocks` at tt with plain ngspice, and
+`make crossings` runs them at the corner crossings and rewrites
+`doc/crossings.rst`. `make layout` writes `build/layout/biavel_core.gds`,
+and `make layout-png` redraws `doc/biavel_core_layout.png` from it. CI runs
+`.ci/run`, which calls `make test`, then `signoff run` on each configuration
+in `signoff/`, and prints the open items of `signoff/pending`.
 
 ## 5. Tools
 
 The project needs `signoff`, the sign-off command installed on the design
 machines. Only a run whose last line reads SIGNOFF PASS is signed off; a
 run that ends SIGNOFF OPEN has items still listed in `signoff/pending`.
-It also needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Tcl 8.6 and
-Python 3. Scripts are Tcl, except the production trim and its tests, which
-are Python.
+It also needs ngspice 45, Magic with the SKY130 kit under `$PDK_ROOT`, Tcl
+8.6 and Python 3, and KLayout's Python module (`$PYTHON_EXE`) for the
+layout picture. Scripts are Tcl, except the production trim and its tests,
+which are Python, and the layout picture's script, which KLayout runs in
+Python.
 
 ## 6. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | the channel and its leaf blocks |
-| `benches/` | channel testbenches (plain ngspice decks) and `benches/blocks` for the blocks |
+| `layout/` | the Magic script that draws the core |
+| `benches/` | channel testbenches (plain ngspice decks), the noise ranking script, and `benches/blocks` for the blocks |
 | `trim/` | the production trim, run by signoff as the `trim` bench |
-| `tests/` | unit tests of the trim, with their inputs in `tests/cases` and planted faults in `tests/faults` |
+| `tests/` | unit tests of the trim and of the noise ranking, with their inputs in `tests/cases` and planted faults in `tests/faults` |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
-| `scripts/` | netlist generators and the block bench runner |
-| `doc/` | design review and design failures |
+| `scripts/` | netlist generators, the block bench runners and the layout picture |
+| `doc/` | design review, design failures, crossing records and the layout picture |
