@@ -57,17 +57,16 @@ rtrim0    t0drive  trim0    1k
 * Bias and core node levels midway between tt and ss_cold. Without them
 * every operating point of the channel falls back to gmin stepping, which
 * takes five times as long; with typical levels ss_cold still did. They
-* are released once Newton iteration starts.
+* are released once Newton iteration starts. Vpn, vnp and out are left
+* free: a guess there made some high-resistance operating points fail.
 .nodeset v(xdut.ip1)={vdd-1.108}     v(xdut.ip2)={vdd-0.99}
 +        v(xdut.in1)=0.784            v(xdut.in2)=0.943
 +        v(xdut.idac)={vdd-0.874}     v(xdut.trim_a)=0.317
-+        v(xdut.trim_b)=0.315         v(xdut.vnp)={vref}
-+        v(xdut.xbias.ncascode)=0.721 v(xdut.xbias.pcascode)={vdd-1.246}
-+        v(xdut.xbias.pgate)={vdd-1.16} v(xdut.xbias.reference_drain)=0.186
-+        v(xdut.xcore.stage1)=0.631   v(xdut.xcore.mirror)={vdd-0.818}
-+        v(xdut.xcore.vpn)={vref}     v(xdut.xcore.tail_a)={vref+0.43}
-+        v(xdut.xcore.tail_b)={vref+0.37}
-+        v(ibias)=0.621               v(out)={vref}
++        v(xdut.trim_b)=0.315         v(xdut.xbias.ncascode)=0.721
++        v(xdut.xbias.pcascode)={vdd-1.246} v(xdut.xbias.pgate)={vdd-1.16}
++        v(xdut.xbias.reference_drain)=0.186 v(xdut.xcore.stage1)=0.631
++        v(xdut.xcore.mirror)={vdd-0.818} v(xdut.xcore.tail_a)={vref+0.43}
++        v(xdut.xcore.tail_b)={vref+0.37} v(ibias)=0.621
 
 * ------------------------------------------------------------------------
 * channel and ADC load
