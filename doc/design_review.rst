@@ -105,10 +105,10 @@ below held for the plan, and each was run on the first-cut transistors.
        every word, and the same factor raises the input-referred
        pseudo-resistor noise.
      - blocks the gain rows and costs noise margin
-     - The ladder taps are scaled by 0.8571, the tt value of the factor,
-       which leaves at most +0.18 dB of gain error at ss_cold in the same
-       run. The noise bench divides the pseudo-resistor share by the
-       measured factor. The ff_hot run stays open under R9.
+     - The ladder taps were scaled by 0.8571, the tt value of the factor,
+       which left at most +0.18 dB of gain error at ss_cold in the same
+       run; R13 moved them to the middle of the three corners. The noise
+       bench divides the pseudo-resistor share by the measured factor.
      - gain_35p5 to gain_53p6; noise, whose bench prints ``divider``.
    * - S2
      - Gain and noise were judged only in the channel configuration, on the
@@ -202,10 +202,10 @@ listed in the table below.
      - At ss_cold, 1.71 V and elec 0.35 V the 1 Hz corner puts vg near
        0.06 V and the replica sink out of saturation.
      - costs margin
-     - Pseudo-resistors of w = 1.26 need +0.26 V of Vsg at ss_cold, which
-       puts vg at 0.09 V, where the sink keeps about 97% of its current in
-       weak inversion. The budget's 0.1 V is still missed by about 7 mV
-       and is recorded as such.
+     - Pseudo-resistors of w = 1.26 need +0.27 V of Vsg at ss_cold, which
+       puts vg at 0.08 V, where the sink keeps about 96% of its current in
+       weak inversion. The budget's 0.1 V is still missed by about 20 mV
+       and is listed in ``signoff/pending``.
      - function_corners and dc_step_down at ss_cold; core_tb's
        ``replica_sink_vds_mv_0p35`` at the crossings.
    * - R13
@@ -223,8 +223,9 @@ listed in the table below.
      - a wrong noise figure at ff_hot
      - The noise bench measures the whole resistance at Vpn with a test
        current at a hundredth of the corner and uses it in the
-       correction. At ff_hot it reads 1.5e11 ohm where the
-       pseudo-resistors alone give 4.3e11 ohm.
+       correction. At ff_hot it read 1.4e11 ohm on the drawn core in the
+       CI run of f5fd259, where the pseudo-resistors alone gave 4.3e11
+       ohm on the schematic.
      - noise and core_noise; the bench prints ``vpn_ohm``.
    * - R15
      - The passband gain moved about 0.5 dB per volt of electrode offset.
@@ -233,9 +234,10 @@ listed in the table below.
        gm B.
      - left 0.07 dB of margin at ff_hot
      - Each tail is a self-cascode: the long pfet_01v8 under an lvt
-       w = 52, l = 2 device on the same gate. Its current moves 0.2% from
-       elec 0.35 V to 0.95 V at tt, and the function bench at tt now
-       spans 0.07 dB over both offsets where it spanned 0.31 dB.
+       w = 52, l = 2 device on the same gate. Its current moved 0.2% from
+       elec 0.35 V to 0.95 V at tt in a tail bench, and the function bench
+       at tt spans 0.08 dB over both offsets in the CI run of f5fd259,
+       where it spanned 0.31 dB in the run of 2c229e0.
      - function_corners at both offsets and every corner.
 
 6. Change to the plan: no settle current on vg

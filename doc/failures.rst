@@ -116,7 +116,7 @@ corner.
    elec, so gm A moved against gm B (design review R15).
    Fix: each tail is a self-cascode with an lvt top device on the same
    gate. The function bench at tt spanned 0.07 dB over the two offsets
-   where it spanned 0.31 dB.
+   on the schematic where it spanned 0.31 dB.
 
 1.17 Pre-trim offset sigma of 0.79 mV
    Cause: the mirror devices of 160 um2 and pair B of 1600 um2 a device.

@@ -53,49 +53,59 @@ The ports of `biavel_chan` are listed below in their netlist order.
 
 ## 3. Results
 
-Every figure below comes from one CI run of commit 2c229e0 on 2026-12-24.
-Run "biavel" is `signoff run signoff/biavel.toml` and run "biavel_core" is
-`signoff run signoff/biavel_core.toml`, both on the schematic netlists, and
-the Run column names the run and its bench. The core is not drawn yet, so
-no figure comes from an extracted layout. At ff_hot the vb search cannot
-set the 1 Hz or 0.1 Hz high-pass corner (design review R9), so those runs
-are void and their rows stay open in `signoff/pending`.
+Every figure below comes from one CI run of commit f5fd259 on 2026-12-25,
+on a clean clone with an empty HOME. Run "biavel" is
+`signoff run signoff/biavel.toml` and run "biavel_core" is
+`signoff run signoff/biavel_core.toml`, and the Run column names the run
+and its bench. In both runs the core is simulated from its drawn layout,
+extracted by Magic with capacitance only, and the bias, ladder, trim DAC
+and decode from their schematics. The core has zero DRC errors in the
+kit's KLayout deck and Magic's full rules, and its LVS matches (75 devices,
+15 ports), in run biavel_core. The sampled rows give the worst of their
+seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| gain error at 40 Hz, 35.5 dB | ±0.5 dB | +0.008 dB | +0.177 dB | void | biavel, gain | open |
-| gain error at 40 Hz, 41.5 dB | ±0.5 dB | −0.011 dB | +0.157 dB | void | biavel, gain | open |
-| gain error at 40 Hz, 47.6 dB | ±0.5 dB | −0.017 dB | +0.151 dB | void | biavel, gain | open |
-| gain error at 40 Hz, 53.6 dB | ±0.5 dB | −0.005 dB | +0.164 dB | void | biavel, gain | open |
-| upper −3 dB corner, 47.6 dB | ≥ 1000 Hz | 4335 Hz | 3988 Hz | void | biavel, gain | open |
-| offset after trim, 27 C, 30 seeds | ±120 uV | +54.2 uV worst | – | – | biavel, trim | met |
-| offset at 0 C and 70 C, code from 27 C | ±500 uV | −138.7 uV worst | – | – | biavel, trim | met |
-| offset before trim, sigma of 30 seeds | no limit | 788 uV | – | – | biavel, trim | measured |
-| output shift after +300 mV step, 10 seeds | ±60 mV | +3.63 mV worst | +5.42 mV worst | void | biavel, step | open |
-| output shift after −300 mV step, 10 seeds | ±60 mV | +3.90 mV worst | +2.34 mV worst | void | biavel, step | open |
-| input-referred noise, 1 Hz to 1 kHz | ≤ 8 uVrms | 7.54 uVrms | 6.80 uVrms | void | biavel, noise | open |
-| noise stretch goal | ≤ 6 uVrms | 7.54 uVrms | 6.80 uVrms | void | biavel, noise | missed (stretch) |
-| lowest high-pass corner, stretch goal | ≤ 0.01 Hz | 0.0196 Hz | – | – | biavel, hpcorner | missed (stretch) |
-| loop phase margin, 35.5 dB, 5 pF | ≥ 55 deg | 84.5 deg | 84.0 deg | 84.9 deg | biavel, loop | met |
-| supply power, bench current excluded | ≤ 27 uW | 22.79 uW | – | – | biavel, power | met |
-| output against vref after supply ramp | ±60 mV | −0.45 mV | +2.92 mV | void | biavel, startup | open |
-| transient gain error on ±300 mV, every word, typical | ±0.5 dB | −0.173 dB worst | – | – | biavel, function | met |
-| transient gain error on ±300 mV, every word, corners | ±0.5 dB | −0.173 dB worst | +0.324 dB worst | void | biavel, function | open |
-| phase margin, core as drawn | ≥ 55 deg | 84.5 deg | 84.0 deg | 84.9 deg | biavel_core, loop | open, core not drawn (schematic figures) |
-| gain error, four words, core as drawn | ±0.5 dB | −0.017 dB worst | +0.177 dB worst | void | biavel_core, gain | open, core not drawn (schematic figures) |
-| noise, core as drawn | ≤ 8 uVrms | 7.54 uVrms | 6.80 uVrms | void | biavel_core, noise | open, core not drawn (schematic figures) |
+| gain error at 40 Hz, 35.5 dB | ±0.5 dB | +0.038 dB | +0.166 dB | −0.082 dB | biavel, gain | met |
+| gain error at 40 Hz, 41.5 dB | ±0.5 dB | +0.021 dB | +0.146 dB | −0.103 dB | biavel, gain | met |
+| gain error at 40 Hz, 47.6 dB | ±0.5 dB | +0.015 dB | +0.141 dB | −0.111 dB | biavel, gain | met |
+| gain error at 40 Hz, 53.6 dB | ±0.5 dB | +0.028 dB | +0.154 dB | −0.098 dB | biavel, gain | met |
+| upper −3 dB corner, 47.6 dB | ≥ 1000 Hz | 5222 Hz | 4965 Hz | 5347 Hz | biavel, gain | met |
+| offset after trim, 27 C, 30 seeds | ±120 uV | −39.6 uV worst | – | – | biavel, trim | met |
+| offset at 0 C and 70 C, code from 27 C | ±500 uV | −99.4 uV worst | – | – | biavel, trim | met |
+| offset before trim, sigma of 30 seeds | no limit | 352 uV | – | – | biavel, trim | measured |
+| output shift after +300 mV step, 10 seeds | ±60 mV | +2.31 mV worst | +2.21 mV worst | +2.76 mV worst | biavel, step | met |
+| output shift after −300 mV step, 10 seeds | ±60 mV | +2.75 mV worst | +2.59 mV worst | +2.36 mV worst | biavel, step | met |
+| input-referred noise, 1 Hz to 1 kHz | ≤ 8 uVrms | 6.29 uVrms | 5.68 uVrms | 7.13 uVrms | biavel, noise | met |
+| noise stretch goal | ≤ 6 uVrms | 6.29 uVrms | 5.68 uVrms | 7.13 uVrms | biavel, noise | missed at tt and ff_hot (stretch) |
+| lowest high-pass corner, stretch goal | ≤ 0.01 Hz | 0.00058 Hz | – | – | biavel, hpcorner | met (stretch) |
+| lowest high-pass corner, project row | ≤ 0.1 Hz | 0.00058 Hz | 0.000049 Hz | 0.066 Hz | biavel, hpcorner | met |
+| loop phase margin, 35.5 dB, 5 pF | ≥ 55 deg | 79.1 deg | 78.3 deg | 79.9 deg | biavel, loop | met |
+| supply power, bench current excluded | ≤ 27 uW | 23.23 uW | – | – | biavel, power | met |
+| output against vref after supply ramp | ±60 mV | −0.71 mV | +0.52 mV | −3.18 mV | biavel, startup | met |
+| transient gain error on ±300 mV, every word, typical | ±0.5 dB | +0.051 dB worst | – | – | biavel, function | met |
+| transient gain error on ±300 mV, every word, corners | ±0.5 dB | +0.051 dB worst | +0.181 dB worst | −0.138 dB worst | biavel, function | met |
+| phase margin, core as drawn | ≥ 55 deg | 79.1 deg | 78.3 deg | 79.9 deg | biavel_core, loop | met |
+| gain error, four words, core as drawn | ±0.5 dB | +0.038 dB worst | +0.166 dB worst | −0.111 dB worst | biavel_core, gain | met |
+| noise, core as drawn | ≤ 8 uVrms | 6.29 uVrms | 5.68 uVrms | 7.13 uVrms | biavel_core, noise | met |
 | model against transistors, 64 codes | ≤ 50 uV | – | – | – | – | open, model not written |
 | control logic bench, reset, timing, routing | 0 failures, slack ≥ 0 | – | – | – | – | open, logic not written |
 
-The open-loop gain A0 is 105.1 dB at tt (106.0 dB ss_cold, 105.3 dB
-ff_hot) and the gain-bandwidth 372 kHz at tt (338 kHz ss_cold, 400 kHz
-ff_hot), from the same loop run.
+The open-loop gain A0 is 104.9 dB at tt (105.4 dB ss_cold, 105.6 dB ff_hot)
+and its unity-gain frequency, read from pair B's input in the loop bench,
+246 kHz at tt (230 kHz ss_cold, 257 kHz ff_hot), from the same loop run.
+The noise bench took 1.31e11, 1.19e11 and 1.43e11 ohm as the whole
+resistance at Vpn at tt, ss_cold and ff_hot. Of the planted faults, the
+exchanged gain words are caught by the 41.5 dB gain row and the exchanged
+pair A drains by LVS; the Miller-capacitor fault no longer reaches a bench
+and is listed as missed in `signoff/pending`. The block benches at the
+corner crossings are recorded in `doc/crossings.rst`.
 
 ## 4. Use
 
 Two commands cover normal work. `make sim` runs every channel testbench at
 the typical corner through `signoff sim`, without mismatch samples, and
-prints its figures. `make test` rebuilds the generated netlists and the
+prints its figures in about a minute (52 s on 8 cores). `make test` rebuilds the generated netlists and the
 drawn core's GDS, and runs the unit tests of the production trim and of
 the noise bench's ranking script.
 
@@ -108,7 +118,8 @@ runs the block testbenches in `benches/blocks` at tt with plain ngspice, and
 `doc/crossings.rst`. `make layout` writes `build/layout/biavel_core.gds`,
 and `make layout-png` redraws `doc/biavel_core_layout.png` from it. CI runs
 `.ci/run`, which calls `make test`, then `signoff run` on each configuration
-in `signoff/`, and prints the open items of `signoff/pending`.
+in `signoff/`, and prints the open items of `signoff/pending`. The CI run
+above took 735 s on 8 cores, package installation included.
 
 ## 5. Tools
 
