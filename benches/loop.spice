@@ -22,8 +22,8 @@ xrecelec  body     elec     electrode
 * ------------------------------------------------------------------------
 * control pins, 35.5 dB, trim at mid-scale
 * ------------------------------------------------------------------------
-* 0.55 V leaves the pseudo-resistors conducting at every corner, so the
-* operating point has a defined Vpn before any vb search
+* 0.55 V leaves the pseudo-resistors conducting at every corner, so Vpn
+* has a defined operating point
 vvb       vbdrive  0        dc 0.55
 rvb       vbdrive  vb       10k
 vfs       fsdrive  0        dc 0

@@ -118,6 +118,9 @@ xreplica_15    rep15    vg       rep14    ls       sky130_fd_pr__pfet_01v8_lvt w
 xreplica_16    vg       vg       rep15    ls       sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xreplica_sink  vg       vb       vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145  as=0.145  pd=1.58   ps=1.58    $ long: pA to nA over the vb range
 
+* The replica sink avoids w = 0.42 at l = 20 because that nfet_01v8 bin
+* returns NaN at Vds = 0 in the ss corner.
+
 * vg needs no settle current. It follows an electrode step within the step,
 * through the pseudo-resistors' gates to their elec wells and the replica's
 * gates to ls. A current that pulled vg down while fs is high drove the
