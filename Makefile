@@ -8,7 +8,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CHANNEL_BENCHES := gain loop power noise hpcorner step startup function trim
 
-.PHONY: all build sim test signoff blocks crossings layout layout-png clean
+.PHONY: all build sim test signoff blocks crossings layout layout-png curves model-params clean
 
 all: build
 
@@ -37,11 +37,12 @@ sim: build
 # ------------------------------------------------------------------------
 # tests and sign-off
 # ------------------------------------------------------------------------
-# both suites run, and either one failing fails the target
+# every suite runs, and any one failing fails the target
 test: build
 	status=0; \
 	python3 tests/run.py                || status=1; \
 	tclsh tests/test_noise_rank.tcl     || status=1; \
+	tclsh tests/test_model_extract.tcl  || status=1; \
 	exit $$status
 
 signoff: build
@@ -57,6 +58,22 @@ blocks:
 # block benches at the corner crossings, outside CI
 crossings:
 	tclsh scripts/run_crossings.tcl $(BUILD)/crossings doc/crossings.rst
+
+# ------------------------------------------------------------------------
+# datasheet curves and the model's typical parameters
+# ------------------------------------------------------------------------
+# Each runs the model bench at tt into a folder of its own, so another
+# signoff sim of that bench cannot empty it midway.
+curves: build
+	command -v gnuplot > /dev/null || \
+		(apt-get update -qq && apt-get install -y -qq --no-install-recommends gnuplot-nox)
+	$(SIGNOFF) sim signoff/biavel.toml model --corner tt --samples 0 --out $(BUILD)/curves/model_run -j 1
+	tclsh scripts/datasheet_curves.tcl $(BUILD)/curves/model_run/spec/model/tt doc/curves
+
+# the parameter set that the control logic's bench runs the model with
+model-params: build
+	$(SIGNOFF) sim signoff/biavel.toml model --corner tt --samples 0 --out $(BUILD)/model_params -j 1
+	cp $(BUILD)/model_params/spec/model/tt/model.params tests/cases/model_tt.params
 
 # ------------------------------------------------------------------------
 # drawn core, GDS and picture

@@ -270,3 +270,53 @@ failed the case below, so the schematic departs from the plan there.
        show for both steps. The transmission gate alone resets Vpn.
      - dc_step_up and dc_step_down at every corner and seed.
 
+
+7. Review of the control logic and the model
+--------------------------------------------
+
+The control logic and the real-number model were read against the plan's
+sequences (reset, fuse load, gain and trim writes, settle requests during
+a hold) before their benches were run. The cases that needed a rule or a
+change are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The trim register takes the fuse word on the first rising edge
+       after reset. A fuse word still being sensed at that edge is kept
+       until the next reset.
+     - wrong trim code, offset up to 2.6 mV
+     - The fuse word must be stable from before rst_n rises to the first
+       rising edge after it (datasheet section 7). A write on that edge
+       wins, so a production trim can override the fuses.
+     - logic_bench: fuse load, changed fuse word after the first edge,
+       write on the first edge.
+   * - L2
+     - rst_n acts at once, but a release close to a rising edge of clk can
+       leave the counter and the fuse flag in different states.
+     - a hold one cycle short
+     - rst_n must be released synchronously to clk, as the SoC's reset
+       controller does. The flow times rst_n as an input, with recovery
+       and removal at both corners.
+     - logic_setup_slack, logic_hold_slack.
+   * - L3
+     - Before reset acts the registers are unknown, and the model took an
+       unknown word into its real-number state, which then stayed NaN.
+     - the channel model stops
+     - The model holds its state while fs, gain or trim is unknown
+       (design failure 3.1).
+     - logic_bench with reset from time 0, logic_reset.
+   * - L4
+     - A settle request held over several edges, or made during a hold,
+       must restart the count and not add to it.
+     - hold too short or too long
+     - The counter reloads 328 on every edge that samples the request.
+     - logic_bench: requests on two edges, held for 40 edges, during and
+       near the end of a hold, and reset during a hold.

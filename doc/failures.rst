@@ -201,3 +201,28 @@ corner.
    Cause: its fixed vb of 0.38 V left the new gate drive's pseudo-resistors
    off, so Vpn had no operating point.
    Fix: the bench holds fs high, and the transmission gate sets Vpn.
+
+3. Model and control logic
+--------------------------
+
+3.1 Model output NaN from reset onward
+   Cause: the control logic's registers are unknown until reset acts,
+   and the model took an unknown gain or trim word into its real-number
+   state, which then stayed NaN. The control testbench met it when reset
+   was asserted at time 0.
+   Fix: the model steps only while fs, gain and trim are all known, and
+   holds its state otherwise.
+
+3.2 Model never stepping in Icarus
+   Cause: the first form of that guard tested the concatenation
+   {fs, gain, trim} with ``$isunknown``, which Icarus 13 reports as unknown
+   even when every bit is 0 or 1. The control testbench read out at 0 V.
+   Fix: each pin is tested on its own. The model bench and the control
+   testbench then gave the same figures as before the guard.
+
+3.3 Model bench loops lost after each analysis
+   Cause: ngspice keeps vectors in the plot of the analysis that made
+   them, so a loop counter held in a vector vanished at the next ``op``
+   and the 64-code sweep stopped after one code.
+   Fix: the model decks count in control variables (``set``), as the
+   channel benches do.

@@ -1,0 +1,186 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------
+# run_model.tcl   model against transistors at one corner
+# ------------------------------------------------------------------------
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model extract.tcl]
+
+proc fail {message} {
+    puts stderr "run_model: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_VREF} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set (run under signoff)"
+    }
+}
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![file isfile $env($name)]} {
+        fail "$name file $env($name) does not exist"
+    }
+}
+foreach tool {ngspice iverilog vvp verilator} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not on PATH"
+    }
+}
+set folder [file normalize $env(SIGNOFF_DIR)]
+file mkdir $folder
+set vdd  $env(SIGNOFF_VDD)
+set vref $env(SIGNOFF_VREF)
+
+# ------------------------------------------------------------------------
+# runs
+# ------------------------------------------------------------------------
+# A program that exits non-zero, or prints no figure asked for, stops the
+# bench. Each run keeps its own log in the folder.
+proc run_program {name command} {
+    global folder
+    set log [file join $folder $name.log]
+    if {[catch {exec {*}$command >& $log} message options]} {
+        set code [dict get $options -errorcode]
+        fail "$name: [lindex $command 0] failed ($code); see $log"
+    }
+    set file [open $log]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+proc block_run {name includes parameters names} {
+    global env folder root vdd vref
+    set deck [file join $folder $name.spice]
+    set file [open $deck w]
+    puts $file "* biavel model: $name block at $env(SIGNOFF_CORNER)"
+    puts $file ".include $env(SIGNOFF_HEADER)"
+    puts $file ".include $env(SIGNOFF_NETLIST)"
+    foreach include $includes {
+        puts $file ".include [file join $root $include]"
+    }
+    puts $file ".param vdd=$vdd vref=$vref $parameters"
+    puts $file ".include [file join $root benches model $name.spice]"
+    puts $file ".end"
+    close $file
+    set text [run_program $name [list ngspice -b $deck]]
+    if {[catch {extract::figures $text $names} found]} {
+        fail "$name: $found"
+    }
+    return $found
+}
+
+proc numbered {stem count} {
+    set names {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend names ${stem}_$index
+    }
+    return $names
+}
+
+# ------------------------------------------------------------------------
+# block simulations
+# ------------------------------------------------------------------------
+set channel_names [concat {vb_1hz corner_hz trim_a_v trim_b_v vnp_v r_vpn_ohm c_vpn_f r_vpn_low_ohm
+                           r_settle_ohm coupling out_high_v out_low_v gm_a_s gm_b_s} \
+                          [numbered gain 4] [numbered fhigh 4] [numbered offset_out 64]]
+set channel [block_run channel {spice/biavel_chan.spice benches/channel_fixture.spice} "" $channel_names]
+set ladder  [block_run ladder {} "" [numbered beta 4]]
+set dac     [block_run dac {} \
+    "trim_a_v=[dict get $channel trim_a_v] trim_b_v=[dict get $channel trim_b_v]" \
+    [concat dac_zero_a [numbered dac_bit 6]]]
+set loop    [block_run loop {benches/loop_fixture.spice} "" [numbered crossover 4]]
+
+if {[catch {
+    set parameters [dict merge [extract::ladder $ladder] [extract::loop $loop] \
+                        [extract::channel $channel $ladder] [extract::dac $dac]]
+} message]} {
+    fail "parameters: $message"
+}
+set parameter_file [file join $folder model.params]
+extract::write_parameters $parameter_file $env(SIGNOFF_CORNER) $parameters
+
+# ------------------------------------------------------------------------
+# the model in both simulators
+# ------------------------------------------------------------------------
+set sources [list [file join $root model biavel_model_tb.sv] [file join $root model biavel_model.sv]]
+run_program icarus_build [concat iverilog -g2012 -o [file join $folder model_tb.vvp] $sources]
+run_program verilator_build [concat verilator --binary --timing --no-sched-zero-delay --build-jobs 1 \
+    --top-module biavel_model_tb -Mdir [file join $folder verilator] -o model_tb $sources]
+set programs [dict create \
+    icarus    [list vvp -n [file join $folder model_tb.vvp]] \
+    verilator [list [file join $folder verilator model_tb]]]
+
+set common [list +biavel_parameters=$parameter_file +vb=[dict get $channel vb_1hz]]
+set fast_arguments [concat $common +record=fast +biavel_step_ns=200]
+foreach word {0 1 2 3} {
+    lappend fast_arguments +upper_probe_hz_$word=[dict get $channel fhigh_$word]
+}
+set slow_arguments [concat $common +record=slow +biavel_step_ns=100000 \
+    +lower_probe_hz=[dict get $channel corner_hz]]
+set fast_names [concat record_done [numbered offset_out 64] [numbered upper_reference_hz 4] \
+                    [numbered upper_reference_gain 4] [numbered upper_probe_hz 4] [numbered upper_probe_gain 4]]
+set slow_names [concat record_done [numbered gain_hz 4] [numbered gain 4] lower_probe_hz lower_probe_gain]
+
+# transistors: offsets over the 35.5 dB gain of the same run
+set offsets_out {}
+foreach name [numbered offset_out 64] {
+    lappend offsets_out [dict get $channel $name]
+}
+set transistor_offsets [extract::input_offsets_uv $offsets_out [dict get $channel gain_0]]
+
+dict for {simulator program} $programs {
+    foreach record {fast slow} {
+        set text [run_program ${simulator}_$record [concat $program [set ${record}_arguments]]]
+        if {[catch {extract::figures $text [set ${record}_names]} found]} {
+            fail "$simulator $record record: $found"
+        }
+        dict set model $simulator $record $found
+    }
+    set fast [dict get $model $simulator fast]
+    set slow [dict get $model $simulator slow]
+
+    set model_out {}
+    foreach name [numbered offset_out 64] {
+        lappend model_out [dict get $fast $name]
+    }
+    if {[catch {
+        dict set offsets $simulator [extract::input_offsets_uv $model_out [dict get $slow gain_0]]
+        dict set error $simulator [extract::worst_difference [dict get $offsets $simulator] $transistor_offsets]
+        foreach word {0 1 2 3} {
+            dict set upper $simulator $word [extract::lowpass_corner \
+                [dict get $fast upper_probe_hz_$word] [dict get $fast upper_probe_gain_$word] \
+                [dict get $fast upper_reference_hz_$word] [dict get $fast upper_reference_gain_$word]]
+        }
+        dict set lower $simulator [extract::highpass_corner \
+            [dict get $slow lower_probe_hz] [dict get $slow lower_probe_gain] \
+            [dict get $slow gain_hz_0] [dict get $slow gain_0]]
+    } message]} {
+        fail "$simulator record: $message"
+    }
+}
+
+# ------------------------------------------------------------------------
+# figures and the offset table
+# ------------------------------------------------------------------------
+set table [open [file join $folder model_offsets.txt] w]
+puts $table "# code  transistors_uv  icarus_uv  verilator_uv, at $env(SIGNOFF_CORNER)"
+for {set code 0} {$code < 64} {incr code} {
+    puts $table [format "%2d  %12.4f  %12.4f  %12.4f" $code [lindex $transistor_offsets $code] \
+        [lindex [dict get $offsets icarus] $code] [lindex [dict get $offsets verilator] $code]]
+}
+close $table
+
+set gap [extract::worst_difference [dict get $offsets icarus] [dict get $offsets verilator]]
+puts [format "trim_err_uv = %.4f" [expr {max([dict get $error icarus], [dict get $error verilator])}]]
+puts [format "trim_err_icarus_uv = %.4f" [dict get $error icarus]]
+puts [format "trim_err_verilator_uv = %.4f" [dict get $error verilator]]
+puts [format "simulators_gap_uv = %.6f" $gap]
+foreach word {0 1 2 3} tag $extract::words {
+    puts [format "model_gain_%s_db = %.4f" $tag \
+        [extract::decibels [dict get $model icarus slow gain_$word]]]
+    puts [format "transistor_gain_%s_db = %.4f" $tag [extract::decibels [dict get $channel gain_$word]]]
+    puts [format "model_fhigh_%s_hz = %.1f" $tag [dict get $upper icarus $word]]
+    puts [format "transistor_fhigh_%s_hz = %.1f" $tag [dict get $channel fhigh_$word]]
+}
+puts [format "model_fc_low_hz = %.4f" [dict get $lower icarus]]
+puts [format "transistor_fc_low_hz = %.4f" [dict get $channel corner_hz]]

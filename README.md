@@ -105,9 +105,10 @@ corner crossings are recorded in `doc/crossings.rst`.
 
 Two commands cover normal work. `make sim` runs every channel testbench at
 the typical corner through `signoff sim`, without mismatch samples, and
-prints its figures in about a minute (52 s on 8 cores). `make test` rebuilds the generated netlists and the
-drawn core's GDS, and runs the unit tests of the production trim and of
-the noise bench's ranking script.
+prints its figures in about a minute (52 s on 8 cores). `make test`
+rebuilds the generated netlists and the drawn core's GDS, and runs the
+unit tests of the production trim, of the noise bench's ranking script
+and of the model's parameter extraction.
 
     make sim
     make test
@@ -116,10 +117,13 @@ the noise bench's ranking script.
 runs the block testbenches in `benches/blocks` at tt with plain ngspice, and
 `make crossings` runs them at the corner crossings and rewrites
 `doc/crossings.rst`. `make layout` writes `build/layout/biavel_core.gds`,
-and `make layout-png` redraws `doc/biavel_core_layout.png` from it. CI runs
-`.ci/run`, which calls `make test`, then `signoff run` on each configuration
-in `signoff/`, and prints the open items of `signoff/pending`. The CI run
-above took 735 s on 8 cores, package installation included.
+and `make layout-png` redraws `doc/biavel_core_layout.png` from it.
+`make curves` redraws the datasheet curves in `doc/curves` from a model
+bench run at tt, and `make model-params` rewrites
+`tests/cases/model_tt.params`, the typical parameter set that the control
+logic's testbench runs the model with. CI runs `.ci/run`, which calls
+`make test`, then `signoff run` on each configuration in `signoff/`, and
+prints the open items of `signoff/pending`.
 
 ## 5. Tools
 
@@ -127,10 +131,13 @@ The project needs `signoff`, the sign-off command installed on the design
 machines. Only a run whose last line reads SIGNOFF PASS is signed off; a
 run that ends SIGNOFF OPEN has items still listed in `signoff/pending`.
 It also needs ngspice 45, Magic with the SKY130 kit under `$PDK_ROOT`, Tcl
-8.6 and Python 3, and KLayout's Python module (`$PYTHON_EXE`) for the
-layout picture. Scripts are Tcl, except the production trim and its tests,
-which are Python, and the layout picture's script, which KLayout runs in
-Python.
+8.6 and Python 3, Icarus Verilog 13 and Verilator 5 for the model and the
+control logic, and Yosys, OpenROAD and KLayout with the OpenROAD flow
+scripts under `$FLOW_HOME` for the control logic's flow. KLayout's Python
+module (`$PYTHON_EXE`) draws the layout picture, and gnuplot the datasheet
+curves (`make curves` installs Debian's gnuplot-nox where it is missing).
+Scripts are Tcl, except the production trim and its tests, which are
+Python, and the layout picture's script, which KLayout runs in Python.
 
 ## 6. Layout of the repository
 
@@ -138,9 +145,12 @@ Python.
 |---|---|
 | `spice/` | the channel and its leaf blocks |
 | `layout/` | the Magic script that draws the core |
-| `benches/` | channel testbenches (plain ngspice decks), the noise ranking script, and `benches/blocks` for the blocks |
+| `model/` | the real-number model, its testbench, the parameter extraction and the `model` bench |
+| `rtl/` | the control logic |
+| `flow/` | the control logic's OpenROAD flow settings, constraints and run script |
+| `benches/` | channel testbenches (plain ngspice decks), the noise ranking script, `benches/blocks` for the blocks, `benches/model` for the model's block runs, `benches/logic` for the control logic and `benches/curves` for the datasheet curves |
 | `trim/` | the production trim, run by signoff as the `trim` bench |
-| `tests/` | unit tests of the trim and of the noise ranking, with their inputs in `tests/cases` and planted faults in `tests/faults` |
+| `tests/` | unit tests of the trim, the noise ranking and the model extraction, with their inputs in `tests/cases` and planted faults in `tests/faults` |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
-| `scripts/` | netlist generators, the block bench runners and the layout picture |
-| `doc/` | design review, design failures, crossing records and the layout picture |
+| `scripts/` | netlist generators, the block bench runners, the layout picture and the datasheet curves |
+| `doc/` | datasheet, design review, design failures, crossing records, the layout picture and the curves |
