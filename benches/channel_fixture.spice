@@ -40,15 +40,15 @@ vgain0    g0drive  0        dc 0
 rgain0    g0drive  gain0    1k
 vtrim5    t5drive  0        dc {vdd} pwl(0 {vdd} 1 {vdd})
 rtrim5    t5drive  trim5    1k
-vtrim4    t4drive  0        dc 0
+vtrim4    t4drive  0        dc 0 pwl(0 0 1 0)
 rtrim4    t4drive  trim4    1k
-vtrim3    t3drive  0        dc 0
+vtrim3    t3drive  0        dc 0 pwl(0 0 1 0)
 rtrim3    t3drive  trim3    1k
-vtrim2    t2drive  0        dc 0
+vtrim2    t2drive  0        dc 0 pwl(0 0 1 0)
 rtrim2    t2drive  trim2    1k
-vtrim1    t1drive  0        dc 0
+vtrim1    t1drive  0        dc 0 pwl(0 0 1 0)
 rtrim1    t1drive  trim1    1k
-vtrim0    t0drive  0        dc 0
+vtrim0    t0drive  0        dc 0 pwl(0 0 1 0)
 rtrim0    t0drive  trim0    1k
 
 * ------------------------------------------------------------------------

@@ -202,6 +202,16 @@ corner.
    off, so Vpn had no operating point.
    Fix: the bench holds fs high, and the transmission gate sets Vpn.
 
+2.9 Model bench six minutes long at ss_cold
+   Cause: the bench took the transistors' offset at each of the 64 trim
+   codes from an operating point of its own. At ss_cold with vb at the
+   1 Hz setting most of them fell back to gmin stepping, about 2 s each,
+   and under CI's load the bench ran 6 minutes, the last to finish.
+   Fix: one transient steps the code every 100 us with fs high, so the
+   switch pins Vpn. Its offsets lie within 0.1 mV at out (1.7 uV at the
+   input) of the operating points, and the bench takes 1.5 minutes at
+   ss_cold.
+
 3. Model and control logic
 --------------------------
 
@@ -226,3 +236,14 @@ corner.
    and the 64-code sweep stopped after one code.
    Fix: the model decks count in control variables (``set``), as the
    channel benches do.
+
+3.4 Model's upper corner 21% low at 35.5 dB
+   Cause: the model's single upper pole sat at the loop crossover, 19.9 kHz
+   at tt, where the transistors' closed-loop corner is 25.2 kHz. With a
+   79 deg phase margin the loop's second pole lifts the closed-loop -3 dB
+   point about 1.25 times above the crossover. At 53.6 dB, with 88.8 deg,
+   the gap was 2.3%.
+   Fix: the model's pole is the -3 dB point of a two-pole loop with the
+   measured crossover and phase margin of each word. At tt the model's
+   corners then read 24.8, 11.1, 5.22 and 2.55 kHz against the
+   transistors' 25.2, 11.1, 5.22 and 2.55 kHz.

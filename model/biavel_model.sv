@@ -21,7 +21,7 @@ module biavel_model (
     // ------------------------------------------------------------------------
     real gain_ratio;      // gm of pair A over gm of pair B
     real beta [4];        // ladder feedback factor of each word
-    real crossover_hz [4];  // loop crossover of each word, beta times GBW
+    real upper_hz [4];    // closed-loop upper corner of each word
     real r_vpn_ohm;       // pseudo-resistance at vb_ref_v
     real vb_ref_v;
     real vb_efold_v;      // vb change for an e-fold of the pseudo-resistance
@@ -70,10 +70,10 @@ module biavel_model (
             else if (name == "beta_1")       begin beta[1]      = value; seen[2]  = 1; end
             else if (name == "beta_2")       begin beta[2]      = value; seen[3]  = 1; end
             else if (name == "beta_3")       begin beta[3]      = value; seen[4]  = 1; end
-            else if (name == "crossover_hz_0") begin crossover_hz[0] = value; seen[5]  = 1; end
-            else if (name == "crossover_hz_1") begin crossover_hz[1] = value; seen[19] = 1; end
-            else if (name == "crossover_hz_2") begin crossover_hz[2] = value; seen[20] = 1; end
-            else if (name == "crossover_hz_3") begin crossover_hz[3] = value; seen[21] = 1; end
+            else if (name == "upper_hz_0")     begin upper_hz[0]     = value; seen[5]  = 1; end
+            else if (name == "upper_hz_1")     begin upper_hz[1]     = value; seen[19] = 1; end
+            else if (name == "upper_hz_2")     begin upper_hz[2]     = value; seen[20] = 1; end
+            else if (name == "upper_hz_3")     begin upper_hz[3]     = value; seen[21] = 1; end
             else if (name == "r_vpn_ohm")    begin r_vpn_ohm    = value; seen[6]  = 1; end
             else if (name == "vb_ref_v")     begin vb_ref_v     = value; seen[7]  = 1; end
             else if (name == "vb_efold_v")   begin vb_efold_v   = value; seen[8]  = 1; end
@@ -101,8 +101,8 @@ module biavel_model (
         if (seen != '1)
             $fatal(1, "biavel_model: %s lacks parameters (found %b)", path, seen);
         if (gm_a_s <= 0.0 || c_vpn_f <= 0.0 || r_vpn_ohm <= 0.0 || r_settle_ohm <= 0.0
-            || vb_efold_v <= 0.0 || out_high_v <= out_low_v || crossover_hz[0] <= 0.0
-            || crossover_hz[1] <= 0.0 || crossover_hz[2] <= 0.0 || crossover_hz[3] <= 0.0)
+            || vb_efold_v <= 0.0 || out_high_v <= out_low_v || upper_hz[0] <= 0.0
+            || upper_hz[1] <= 0.0 || upper_hz[2] <= 0.0 || upper_hz[3] <= 0.0)
             $fatal(1, "biavel_model: a parameter in %s is out of its range", path);
     endtask
 
@@ -134,13 +134,14 @@ module biavel_model (
         return offset_mid_v + (dac_current(code) - dac_current(6'(MID_CODE))) / gm_a_s;
     endfunction
 
-    // closed-loop gain from Vpp - Vpn, and the upper pole at the crossover
+    // Closed-loop gain from Vpp - Vpn, and one upper pole at the corner that
+    // the loop's crossover and phase margin give.
     function automatic real closed_loop_gain(input logic [1:0] word);
         return gain_ratio / beta[word];
     endfunction
 
     function automatic real upper_pole_hz(input logic [1:0] word);
-        return crossover_hz[word];
+        return upper_hz[word];
     endfunction
 
     // ------------------------------------------------------------------------

@@ -85,7 +85,21 @@ proc extract::dac {figures} {
     return [dict create dac_zero_a [dict get $figures dac_zero_a] dac_bit_a $steps]
 }
 
-# loop: crossover of each word, falling with the gain
+# loop: the upper corner of each word from its loop crossover fc and phase
+# margin. A loop T = wa / (s (1 + s/wp2)) that crosses at fc with that
+# margin has fa = fc / sin(PM) and fa / fp2 = a = cos(PM) / sin(PM)^2, and
+# closes to 1 / (1 + s/wa + s^2 / (wa wp2)). Its -3 dB point is fa x, with
+# a^2 x^4 + (1 - 2a) x^2 - 1 = 0, taken in a form that holds as a -> 0.
+proc extract::upper_corner {crossover_hz margin_deg} {
+    require {$crossover_hz > 0} "loop crossover $crossover_hz Hz is not positive"
+    require {$margin_deg > 0 && $margin_deg < 180} "phase margin $margin_deg deg is out of range"
+    set margin [expr {$margin_deg * acos(-1) / 180}]
+    set fa [expr {$crossover_hz / sin($margin)}]
+    set a  [expr {cos($margin) / sin($margin) ** 2}]
+    set x2 [expr {2 / ((1 - 2 * $a) + sqrt((1 - 2 * $a) ** 2 + 4 * $a ** 2))}]
+    return [expr {$fa * sqrt($x2)}]
+}
+
 proc extract::loop {figures} {
     set result [dict create]
     set previous Inf
@@ -93,7 +107,7 @@ proc extract::loop {figures} {
         set crossover [dict get $figures crossover_$word]
         require {$crossover > 0 && $crossover < $previous} \
             "loop crossover of word $word is $crossover Hz, not below the word before"
-        dict set result crossover_hz_$word $crossover
+        dict set result upper_hz_$word [upper_corner $crossover [dict get $figures margin_$word]]
         set previous $crossover
     }
     return $result

@@ -5,7 +5,14 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model extract.tcl]
 
+# A failure ends the block runs still going, so none outlives the bench.
+set running {}
+
 proc fail {message} {
+    global running
+    foreach pipe $running {
+        catch {exec kill {*}[pid $pipe]}
+    }
     puts stderr "run_model: $message"
     exit 1
 }
@@ -48,7 +55,8 @@ proc run_program {name command} {
     return $text
 }
 
-proc block_run {name includes parameters names} {
+# The deck of one block run, written into the run folder.
+proc block_deck {name includes parameters} {
     global env folder root vdd vref
     set deck [file join $folder $name.spice]
     set file [open $deck w]
@@ -62,11 +70,43 @@ proc block_run {name includes parameters names} {
     puts $file ".include [file join $root benches model $name.spice]"
     puts $file ".end"
     close $file
-    set text [run_program $name [list ngspice -b $deck]]
+    return $deck
+}
+
+proc block_figures {name text names} {
     if {[catch {extract::figures $text $names} found]} {
         fail "$name: $found"
     }
     return $found
+}
+
+proc block_run {name includes parameters names} {
+    set deck [block_deck $name $includes $parameters]
+    return [block_figures $name [run_program $name [list ngspice -b $deck]] $names]
+}
+
+# Blocks that need no other block's figures start at once and are read when
+# their figures are needed.
+proc block_start {name includes parameters} {
+    global running
+    set deck [block_deck $name $includes $parameters]
+    set pipe [open [list | ngspice -b $deck 2>@1] r]
+    lappend running $pipe
+    return $pipe
+}
+
+proc block_finish {name pipe names} {
+    global folder running
+    set log [file join $folder $name.log]
+    set text [read $pipe]
+    set running [lsearch -all -inline -not -exact $running $pipe]
+    set file [open $log w]
+    puts -nonewline $file $text
+    close $file
+    if {[catch {close $pipe} message options]} {
+        fail "$name: ngspice failed ([dict get $options -errorcode]); see $log"
+    }
+    return [block_figures $name $text $names]
 }
 
 proc numbered {stem count} {
@@ -83,12 +123,14 @@ proc numbered {stem count} {
 set channel_names [concat {vb_1hz corner_hz trim_a_v trim_b_v vnp_v r_vpn_ohm c_vpn_f r_vpn_low_ohm
                            r_settle_ohm coupling out_high_v out_low_v gm_a_s gm_b_s} \
                           [numbered gain 4] [numbered fhigh 4] [numbered offset_out 64]]
+set ladder_pipe [block_start ladder {} ""]
+set loop_pipe   [block_start loop {benches/loop_fixture.spice} ""]
 set channel [block_run channel {spice/biavel_chan.spice benches/channel_fixture.spice} "" $channel_names]
-set ladder  [block_run ladder {} "" [numbered beta 4]]
 set dac     [block_run dac {} \
     "trim_a_v=[dict get $channel trim_a_v] trim_b_v=[dict get $channel trim_b_v]" \
     [concat dac_zero_a [numbered dac_bit 6]]]
-set loop    [block_run loop {benches/loop_fixture.spice} "" [numbered crossover 4]]
+set ladder  [block_finish ladder $ladder_pipe [numbered beta 4]]
+set loop    [block_finish loop $loop_pipe [concat [numbered crossover 4] [numbered margin 4]]]
 
 if {[catch {
     set parameters [dict merge [extract::ladder $ladder] [extract::loop $loop] \

@@ -86,8 +86,29 @@ check_error "channel: R falling as vb falls" {extract::channel [dict replace $ch
 # out offset -3 mV at a loop gain of 0.8 / 0.0125 = 64 is -46.875 uV at pair A
 check_value "channel: mid-scale offset at the pair" {dict get [extract::channel $channel $ladder] offset_mid_v} -46.875e-6 1e-9
 
-check_value "loop: crossovers kept" {dict get [extract::loop {crossover_0 2e4 crossover_1 1e4 crossover_2 5e3 crossover_3 2.5e3}] crossover_hz_3} 2.5e3 1e-12
-check_error "loop: crossovers out of order" {extract::loop {crossover_0 1e4 crossover_1 2e4 crossover_2 5e3 crossover_3 2.5e3}} "*word 1*"
+# The closed loop of T = wa / (s (1 + s/wp2)) is checked at the corner that
+# the extraction returns, with wa and wp2 set from the crossover and margin
+# by their own definition: |T(fc)| = 1 and a lag of 180 - PM there.
+proc closed_loop_gain {f crossover margin_deg} {
+    set margin [expr {$margin_deg * acos(-1) / 180}]
+    set fp2 [expr {$crossover * tan($margin)}]
+    set fa  [expr {$crossover * sqrt(1 + ($crossover / $fp2) ** 2)}]
+    set real_part [expr {1 - $f ** 2 / ($fa * $fp2)}]
+    return [expr {1 / sqrt($real_part ** 2 + ($f / $fa) ** 2)}]
+}
+foreach {crossover margin} {19897 79.1 10038 84.7 2492 88.8 20000 60.0} {
+    set corner [extract::upper_corner $crossover $margin]
+    check_value "loop: -3 dB at the corner, margin $margin deg" \
+        {closed_loop_gain $corner $crossover $margin} [expr {1 / sqrt(2)}] 1e-9
+}
+check_value "loop: a lone pole closes at its crossover" {extract::upper_corner 5000 89.9999} 5000.0 1e-5
+set margins {margin_0 79.1 margin_1 84.7 margin_2 87.5 margin_3 88.8}
+check_value "loop: corner kept for its word" \
+    {dict get [extract::loop [dict merge {crossover_0 2e4 crossover_1 1e4 crossover_2 5e3 crossover_3 2.5e3} $margins]] upper_hz_3} \
+    [extract::upper_corner 2.5e3 88.8] 1e-12
+check_error "loop: crossovers out of order" \
+    {extract::loop [dict merge {crossover_0 1e4 crossover_1 2e4 crossover_2 5e3 crossover_3 2.5e3} $margins]} "*word 1*"
+check_error "loop: margin out of range" {extract::upper_corner 2e4 -10} "*out of range*"
 
 # ------------------------------------------------------------------------
 # records

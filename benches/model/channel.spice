@@ -107,28 +107,56 @@ alter vgain0 dc = 0
 * output offset at every trim code, 35.5 dB
 * ------------------------------------------------------------------------
 * A shorted input leaves out - vref = G vos, and at 35.5 dB the whole
-* +-3 mV trim span stays inside the swing.
+* +-3 mV trim span stays inside the swing. One transient steps the code
+* every 100 us from 0 to 63, about 15 time constants of the upper corner:
+* an operating point for each code fell back to gmin stepping at ss_cold
+* and took ten times as long. fs is held high, so the switch pins Vpn to
+* elec. At DC no current flows there and the offset is the same.
+alter vfs dc = $supply
+alter @vfs[pulse] = [ $supply $supply 0 1u 1u 1 2 ]
+set bit = 0
+while $bit < 6
+  alter vtrim$bit dc = 0
+  set points = ( 0 0 )
+  set code = 1
+  while $code < 64
+    let level = (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1))) * $supply
+    let before = (floor(($code - 1) / 2^$bit) - 2 * floor(($code - 1) / 2^($bit + 1))) * $supply
+    if level ne before
+      let edge_start = $code * 100u
+      let edge_end = edge_start + 1u
+      set points = ( $points $&edge_start $&before $&edge_end $&level )
+    end
+    let next = $code + 1
+    set code = "$&next"
+  end
+  alter vtrim$bit pwl = [ $points ]
+  let next = $bit + 1
+  set bit = "$&next"
+end
+tran 5u 6.4m 0 5u
+let offset_wave = v(out) - v(vref)
 set code = 0
 while $code < 64
-  set bit = 0
-  while $bit < 6
-    let level = (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1))) * $supply
-    alter vtrim$bit dc = $&level
-    let next = $bit + 1
-    set bit = "$&next"
-  end
-  op
-  let offset_out_$code = v(out) - v(vref)
-  print offset_out_$code
+  let sample_time = ($code + 1) * 100u - 2u
+  meas tran offset_out_$code find offset_wave at=$&sample_time
   let next = $code + 1
   set code = "$&next"
 end
+alter vfs dc = 0
+alter @vfs[pulse] = [ 0 0 1m 100n 100n 10m 1 ]
 
 * ------------------------------------------------------------------------
 * output swing, 53.6 dB with the trim at either end
 * ------------------------------------------------------------------------
 alter vgain1 dc = $supply
 alter vgain0 dc = $supply
+set bit = 0
+while $bit < 6
+  alter vtrim$bit dc = $supply
+  let next = $bit + 1
+  set bit = "$&next"
+end
 op
 let out_high_v = v(out)
 print out_high_v
