@@ -54,7 +54,7 @@ corner.
    stack.
 
 1.7 Folded-cascode mirror without headroom at ss, 1.71 V
-   Cause: pfet_01v8 has |Vth| near 1.06 V at ss, 0 C, which leaves the
+   Cause: pfet_01v8 has a threshold of about -1.06 V at ss, 0 C, which leaves the
    mirror node no room.
    Fix: the mirror and its cascodes are pfet_01v8_lvt.
 

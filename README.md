@@ -35,6 +35,14 @@ blocks, one file each, as shown below.
 | trimdac | `spice/biavel_trimdac.spice` | 6-bit binary-weighted current steering (written by `scripts/gen_trimdac.tcl`) |
 | decode | `spice/biavel_decode.spice` | static CMOS gain decoder, fs and trim buffers |
 
+The control logic `rtl/biavel_ctrl.sv` registers the gain and fuse trim
+words and holds fs for 328 cycles of the 32.768 kHz clock after reset and
+each settle request; `flow/run_flow.tcl` takes it through the OpenROAD
+flow on sky130hd. `model/biavel_model.sv` is a real-number model of the
+channel for SoC testbenches, in Icarus Verilog and Verilator, whose
+parameters the `model` bench measures at each corner. The datasheet,
+`doc/datasheet.rst`, describes both.
+
 ## 2. Ports
 
 The ports of `biavel_chan` are listed below in their netlist order.
@@ -53,53 +61,17 @@ The ports of `biavel_chan` are listed below in their netlist order.
 
 ## 3. Results
 
-Every figure below comes from one CI run of commit f5fd259 on 2026-12-25,
-on a clean clone with an empty HOME. Run "biavel" is
-`signoff run signoff/biavel.toml` and run "biavel_core" is
-`signoff run signoff/biavel_core.toml`, and the Run column names the run
-and its bench. In both runs the core is simulated from its drawn layout,
-extracted by Magic with capacitance only, and the bias, ladder, trim DAC
-and decode from their schematics. The core has zero DRC errors in the
-kit's KLayout deck and Magic's full rules, and its LVS matches (75 devices,
-15 ports), in run biavel_core. The sampled rows give the worst of their
-seeds.
-
-| Row | Limit | tt | ss_cold | ff_hot | Run | Status |
-|---|---|---|---|---|---|---|
-| gain error at 40 Hz, 35.5 dB | ±0.5 dB | +0.038 dB | +0.166 dB | −0.082 dB | biavel, gain | met |
-| gain error at 40 Hz, 41.5 dB | ±0.5 dB | +0.021 dB | +0.146 dB | −0.103 dB | biavel, gain | met |
-| gain error at 40 Hz, 47.6 dB | ±0.5 dB | +0.015 dB | +0.141 dB | −0.111 dB | biavel, gain | met |
-| gain error at 40 Hz, 53.6 dB | ±0.5 dB | +0.028 dB | +0.154 dB | −0.098 dB | biavel, gain | met |
-| upper −3 dB corner, 47.6 dB | ≥ 1000 Hz | 5222 Hz | 4965 Hz | 5347 Hz | biavel, gain | met |
-| offset after trim, 27 C, 30 seeds | ±120 uV | −39.6 uV worst | – | – | biavel, trim | met |
-| offset at 0 C and 70 C, code from 27 C | ±500 uV | −99.4 uV worst | – | – | biavel, trim | met |
-| offset before trim, sigma of 30 seeds | no limit | 352 uV | – | – | biavel, trim | measured |
-| output shift after +300 mV step, 10 seeds | ±60 mV | +2.31 mV worst | +2.21 mV worst | +2.76 mV worst | biavel, step | met |
-| output shift after −300 mV step, 10 seeds | ±60 mV | +2.75 mV worst | +2.59 mV worst | +2.36 mV worst | biavel, step | met |
-| input-referred noise, 1 Hz to 1 kHz | ≤ 8 uVrms | 6.29 uVrms | 5.68 uVrms | 7.13 uVrms | biavel, noise | met |
-| noise stretch goal | ≤ 6 uVrms | 6.29 uVrms | 5.68 uVrms | 7.13 uVrms | biavel, noise | missed at tt and ff_hot (stretch) |
-| lowest high-pass corner, stretch goal | ≤ 0.01 Hz | 0.00058 Hz | – | – | biavel, hpcorner | met (stretch) |
-| lowest high-pass corner, project row | ≤ 0.1 Hz | 0.00058 Hz | 0.000049 Hz | 0.066 Hz | biavel, hpcorner | met |
-| loop phase margin, 35.5 dB, 5 pF | ≥ 55 deg | 79.1 deg | 78.3 deg | 79.9 deg | biavel, loop | met |
-| supply power, bench current excluded | ≤ 27 uW | 23.23 uW | – | – | biavel, power | met |
-| output against vref after supply ramp | ±60 mV | −0.71 mV | +0.52 mV | −3.18 mV | biavel, startup | met |
-| transient gain error on ±300 mV, every word, typical | ±0.5 dB | +0.051 dB worst | – | – | biavel, function | met |
-| transient gain error on ±300 mV, every word, corners | ±0.5 dB | +0.051 dB worst | +0.181 dB worst | −0.138 dB worst | biavel, function | met |
-| phase margin, core as drawn | ≥ 55 deg | 79.1 deg | 78.3 deg | 79.9 deg | biavel_core, loop | met |
-| gain error, four words, core as drawn | ±0.5 dB | +0.038 dB worst | +0.166 dB worst | −0.111 dB worst | biavel_core, gain | met |
-| noise, core as drawn | ≤ 8 uVrms | 6.29 uVrms | 5.68 uVrms | 7.13 uVrms | biavel_core, noise | met |
-| model against transistors, 64 codes | ≤ 50 uV | – | – | – | – | open, model not written |
-| control logic bench, reset, timing, routing | 0 failures, slack ≥ 0 | – | – | – | – | open, logic not written |
-
-The open-loop gain A0 is 104.9 dB at tt (105.4 dB ss_cold, 105.6 dB ff_hot)
-and its unity-gain frequency, read from pair B's input in the loop bench,
-246 kHz at tt (230 kHz ss_cold, 257 kHz ff_hot), from the same loop run.
-The noise bench took 1.31e11, 1.19e11 and 1.43e11 ohm as the whole
-resistance at Vpn at tt, ss_cold and ff_hot. Of the planted faults, the
-exchanged gain words are caught by the 41.5 dB gain row and the exchanged
-pair A drains by LVS; the Miller-capacitor fault no longer reaches a bench
-and is listed as missed in `signoff/pending`. The block benches at the
-corner crossings are recorded in `doc/crossings.rst`.
+The datasheet, `doc/datasheet.rst`, lists every sign-off row with its
+limit, its worst figure and corner, whether it comes from the extracted
+core, the real-number model or the routed control logic, and the run that
+made it. Its figures come from one CI run of commit c680121 on a clean
+clone with an empty HOME, which ended "78 passed, 0 failed" in 14 min 20 s
+on 8 cores. In that run every specification row is met with the core
+simulated from its extracted layout. `signoff run signoff/biavel.toml`
+ended SIGNOFF OPEN, because the planted Miller-capacitor fault no longer
+reaches a bench and stays listed as missed in `signoff/pending`, and
+`signoff run signoff/biavel_core.toml` ended SIGNOFF PASS. The stretch goal
+of 6 uVrms of noise is missed at tt (6.29 uVrms) and ff_hot (7.13 uVrms).
 
 ## 4. Use
 
