@@ -73,7 +73,8 @@ proc block_deck {name includes parameters} {
     return $deck
 }
 
-proc block_figures {name text names} {
+# the figures asked for, or a failure that names the run
+proc run_figures {name text names} {
     if {[catch {extract::figures $text $names} found]} {
         fail "$name: $found"
     }
@@ -82,7 +83,7 @@ proc block_figures {name text names} {
 
 proc block_run {name includes parameters names} {
     set deck [block_deck $name $includes $parameters]
-    return [block_figures $name [run_program $name [list ngspice -b $deck]] $names]
+    return [run_figures $name [run_program $name [list ngspice -b $deck]] $names]
 }
 
 # Blocks that need no other block's figures start at once and are read when
@@ -106,7 +107,7 @@ proc block_finish {name pipe names} {
     if {[catch {close $pipe} message options]} {
         fail "$name: ngspice failed ([dict get $options -errorcode]); see $log"
     }
-    return [block_figures $name $text $names]
+    return [run_figures $name $text $names]
 }
 
 proc numbered {stem count} {
@@ -120,7 +121,7 @@ proc numbered {stem count} {
 # ------------------------------------------------------------------------
 # block simulations
 # ------------------------------------------------------------------------
-set channel_names [concat {vb_1hz corner_hz trim_a_v trim_b_v vnp_v r_vpn_ohm c_vpn_f r_vpn_low_ohm
+set channel_names [concat {vb_1hz corner_hz trim_a_v trim_b_v r_vpn_ohm c_vpn_f r_vpn_low_ohm
                            r_settle_ohm coupling out_high_v out_low_v gm_a_s gm_b_s} \
                           [numbered gain 4] [numbered fhigh 4] [numbered offset_out 64]]
 set ladder_pipe [block_start ladder {} ""]
@@ -173,10 +174,8 @@ set transistor_offsets [extract::input_offsets_uv $offsets_out [dict get $channe
 dict for {simulator program} $programs {
     foreach record {fast slow} {
         set text [run_program ${simulator}_$record [concat $program [set ${record}_arguments]]]
-        if {[catch {extract::figures $text [set ${record}_names]} found]} {
-            fail "$simulator $record record: $found"
-        }
-        dict set model $simulator $record $found
+        dict set model $simulator $record \
+            [run_figures "$simulator $record record" $text [set ${record}_names]]
     }
     set fast [dict get $model $simulator fast]
     set slow [dict get $model $simulator slow]

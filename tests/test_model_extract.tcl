@@ -6,19 +6,7 @@ set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root model extract.tcl]
 
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok     $name"
-    } else {
-        incr failed
-        puts "FAILED $name: $detail"
-    }
-}
+source [file join $root tests tally.tcl]
 
 proc close_to {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
@@ -133,5 +121,4 @@ check_value "high-pass: probe at half the corner" {extract::highpass_corner 0.5 
 check_error "high-pass: reference below the probe" {extract::highpass_corner 40.0 1.0 1.0 1.0} "*higher reference*"
 check_value "decibels" {extract::decibels 10.0} 20.0 1e-12
 
-puts "model tests: $passed passed, $failed failed"
-exit [expr {$failed == 0 && $passed > 0 ? 0 : 1}]
+finish model

@@ -7,19 +7,7 @@ set script [file join $root benches noise_rank.tcl]
 set cases  [file join $root tests cases]
 set work   [file join $root build tests noise_rank]
 
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok     $name"
-    } else {
-        incr failed
-        puts "FAILED $name: $detail"
-    }
-}
+source [file join $root tests tally.tcl]
 
 # copies the case, or nothing, into a run folder and runs the script there
 proc run_case {name source} {
@@ -89,5 +77,4 @@ expect_failure nan      noise_rank_nan.txt      "negative or not a number"
 expect_failure no_total noise_rank_no_total.txt "no inoise_total line"
 expect_failure few      noise_rank_few.txt      "fewer than 5"
 
-puts "rank tests: $passed passed, $failed failed"
-exit [expr {$failed > 0 || $passed == 0}]
+finish rank

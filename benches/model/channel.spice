@@ -31,12 +31,11 @@ set corner_value = "$&corner_hz"
 let vb_ref = @vvb[dc]
 set vb_ref = "$&vb_ref"
 
-* folding-node and vnp levels, for the holds and the DAC block
+* folding-node levels, at which the DAC block holds its outputs
 op
 let trim_a_v = v(xdut.trim_a)
 let trim_b_v = v(xdut.trim_b)
-let vnp_v = v(xdut.vnp)
-print trim_a_v trim_b_v vnp_v
+print trim_a_v trim_b_v
 
 * ------------------------------------------------------------------------
 * Vpn: resistance, capacitance and coupling
