@@ -17,8 +17,11 @@ all: build
 # ones, and the drawn core's GDS
 # ------------------------------------------------------------------------
 GENERATED := biavel_ladder biavel_trimdac
+LEAVES    := biavel_core biavel_bias biavel_ladder biavel_trimdac biavel_decode
+LAYOUTS   := $(patsubst layout/%.tcl,%,$(wildcard layout/biavel_*.tcl))
 
-build: $(GENERATED:%=$(BUILD)/gen/%.spice) $(BUILD)/layout/biavel_core.gds
+build: $(GENERATED:%=$(BUILD)/gen/%.spice) $(LAYOUTS:%=$(BUILD)/layout/%.gds) \
+       $(LEAVES:%=$(BUILD)/gen/%_schematic.spice)
 
 $(BUILD)/gen/biavel_ladder.spice: scripts/gen_ladder.tcl
 	mkdir -p $(dir $@)
@@ -27,6 +30,12 @@ $(BUILD)/gen/biavel_ladder.spice: scripts/gen_ladder.tcl
 $(BUILD)/gen/biavel_trimdac.spice: scripts/gen_trimdac.tcl
 	mkdir -p $(dir $@)
 	tclsh scripts/gen_trimdac.tcl $@
+
+# each leaf's schematic under renamed subcircuits, for the benches that
+# hold it beside the extracted leaf
+$(BUILD)/gen/%_schematic.spice: spice/%.spice scripts/schematic_copy.tcl
+	mkdir -p $(dir $@)
+	tclsh scripts/schematic_copy.tcl $< $@
 
 # ------------------------------------------------------------------------
 # the channel at typical
@@ -45,9 +54,12 @@ test: build
 	tclsh tests/test_model_extract.tcl  || status=1; \
 	exit $$status
 
+CONFIGS := $(filter-out %.limits.toml signoff/leaf_corners.toml,$(wildcard signoff/*.toml))
+
 signoff: build
-	$(SIGNOFF) run signoff/biavel.toml
-	$(SIGNOFF) run signoff/biavel_core.toml
+	status=0; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	exit $$status
 
 # ------------------------------------------------------------------------
 # block benches, plain ngspice with the kit's library
@@ -76,20 +88,23 @@ model-params: build
 	cp $(BUILD)/model_params/spec/model/tt/model.params tests/cases/model_tt.params
 
 # ------------------------------------------------------------------------
-# drawn core, GDS and picture
+# drawn leaves, GDS and pictures
 # ------------------------------------------------------------------------
-layout: $(BUILD)/layout/biavel_core.gds
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/biavel_core.gds: layout/biavel_core.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/biavel_core.tcl \
-		< /dev/null > $(BUILD)/layout/biavel_core.log 2>&1
-	@test -s $@ || (tail -20 $(BUILD)/layout/biavel_core.log; exit 1)
-	@grep '^biavel_core:' $(BUILD)/layout/biavel_core.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+		< /dev/null > $(BUILD)/layout/$*.log 2>&1
+	@test -s $@ || (tail -20 $(BUILD)/layout/$*.log; exit 1)
+	@grep '^$*:' $(BUILD)/layout/$*.log
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/biavel_core.gds doc/biavel_core_layout.png 900
+	for leaf in biavel_bias biavel_ladder biavel_trimdac biavel_decode; do \
+		$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/$$leaf.gds doc/$${leaf}_layout.png 600; \
+	done
 
 clean:
 	rm -rf $(BUILD)

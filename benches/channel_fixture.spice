@@ -61,7 +61,7 @@ rtrim0    t0drive  trim0    1k
 * free: a guess there made some high-resistance operating points fail.
 .nodeset v(xdut.ip1)={vdd-1.108}     v(xdut.ip2)={vdd-0.99}
 +        v(xdut.in1)=0.784            v(xdut.in2)=0.943
-+        v(xdut.idac)={vdd-0.874}     v(xdut.trim_a)=0.317
++        v(xdut.idac)={vdd-0.897}     v(xdut.trim_a)=0.317
 +        v(xdut.trim_b)=0.315         v(xdut.xbias.ncascode)=0.721
 +        v(xdut.xbias.pcascode)={vdd-1.246} v(xdut.xbias.pgate)={vdd-1.16}
 +        v(xdut.xbias.reference_drain)=0.186 v(xdut.xcore.stage1)=0.631

@@ -6,19 +6,22 @@
 * under. It leaves vb at the corner and corner_hz as measured there.
 
 .control
-* vb steps down from 1 V in 0.1 V steps until the response at the corner
+* vb steps down from 0.7 V in 25 mV steps until the response at the corner
 * is within 3 dB of the passband, then bisection closes on it. No trial
-* sits far below the corner, where Vpn is held through 1e14 ohm or more and
-* the operating point fails or takes a minute. Every corner's vb for 1 Hz
-* and 0.1 Hz lies under 0.6 V.
+* sits far below the corner: with the periphery extracted, a trial 0.1 V
+* under the 0.1 Hz setting at tt holds Vpn through about 3e13 ohm, and its
+* operating point failed and fell back to a transient that ran for minutes.
+* A 25 mV step stays within a factor of 8 of the corner's resistance at
+* ss_cold, where R(vb) is steepest. Every corner's vb for 1 Hz and 0.1 Hz
+* lies under 0.6 V.
 let corner_span = 40 / $corner_target
 let corner_ratio = (1/sqrt(2)) * sqrt(1 + corner_span^2) / corner_span
 set corner_ratio = "$&corner_ratio"
 set vb_low = 0
 set vb_high = $supply
-set vb_step = 1.0
-while $vb_step > 0.15
-  let vb_next = $vb_step - 0.1
+set vb_step = 0.725
+while $vb_step > 0.03
+  let vb_next = $vb_step - 0.025
   set vb_step = "$&vb_next"
   alter vvb dc = $vb_step
   ac lin 3 $corner_target 40

@@ -320,3 +320,206 @@ change are listed in the table below.
      - The counter reloads 328 on every edge that samples the request.
      - logic_bench: requests on two edges, held for 40 edges, during and
        near the end of a hold, and reset during a hold.
+
+8. Review of the drawn core, the model, the control logic and the datasheet
+---------------------------------------------------------------------------
+
+The CI run of 419a557 was repeated on a clean clone, the gate drive was
+drawn at ff_hot and ss_cold with elec stepped to both ends of its range,
+and the layout with its extraction, the model, the control block, the flow
+and the datasheet were read. A set of tests modelled on the ECG equipment
+standards was run on the channel. The findings are listed in the table
+below. Those marked open are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - Nothing covers Vpn or the MIM array from above. A minimum metal 5
+       line of the SoC across the array couples about 20 fF onto Vpn's
+       11.5 pF, so an edge of 1.8 V moves Vpn by 3 mV at the input.
+     - silicon
+     - A metal 5 sheet on vref over the array, the vpn spine and its
+       branches, the transmission gate, the pseudo-resistors and pair A.
+       The macro's LEF is to obstruct every metal layer.
+     - core_gain and core_noise on the extraction with the sheet; the LEF
+       is open with the macro.
+   * - R18
+     - Magic counts metal 4 over each MIM top plate as wire capacitance to
+       the bottom plate, 0.457 pF from vpn to vref that silicon lacks, and
+       0.107 pF on the Miller capacitor.
+     - every figure set by C at Vpn is optimistic
+     - Each top-plate contact is a strip of 3% of the plate's width on the
+       edge beside the array's middle gap, joined by one metal 4 bar in
+       the gap.
+     - core_gain and core_noise; the datasheet gives the extracted vpn
+       to vref capacitance.
+   * - R19
+     - Right of the channel the only p+ tap was the elec ring inside the
+       deep n-well, 75 to 170 um from the transmission gate, the
+       pseudo-resistors and pair A.
+     - silicon (latch-up, substrate noise)
+     - A p+ ring on vss around every right-hand well, one around the deep
+       n-well and the elec well, whose top side runs between the gate and
+       pair A, one around the capacitors, and a tap pair under the vpn
+       spine, all joined under the core.
+     - DRC (latch-up rules) and LVS of the core; the layout picture.
+   * - R20
+     - The mirror was drawn a1 b1 b2 with a2 alone, and the tails
+       ABBAABBAAB with their top devices apart, while the gain rows run
+       without mismatch.
+     - systematic offset and gain spread
+     - Mirror halves of two fingers each in two rows, dummy a2 a1 b1 b2
+       dummy over dummy b2 b1 a1 a2 dummy. Tails in two rows of ten
+       fingers, ABBAABBAAB over BAABBAABBA, with their top devices split
+       cross-wise at the row ends and a dummy at each end.
+     - gain_mismatch_35p5 to gain_mismatch_53p6 over 10 seeds at tt.
+   * - R21
+     - The model's one row judges only the DAC steps: exchanged gain words
+       or a wrong vb law in the model leave model_trim and the control
+       testbench unchanged.
+     - a broken model passes
+     - Rows on the model's gain, upper corner and high-pass corner beside
+       model_trim.
+     - open, with the macro's model rows.
+   * - R22
+     - R(vb) in the model is one exponential fitted at the 1 Hz vb, so the
+       0.1 Hz vb gives 0.051 to 0.120 Hz in the model.
+     - an SoC bench gets the wrong corner
+     - Measure R at both vb settings and interpolate log R.
+     - open, with the macro's model rows.
+   * - R23
+     - The model settles Vpn in 52 ns with no release step, so the control
+       testbench cannot tell a 10 ms hold from one of 2 cycles.
+     - a short hold passes
+     - The model takes the release step and the settling time from the
+       step bench and flags a shorter hold.
+     - open, with the macro's model rows.
+   * - R24
+     - rst_n released near a clock edge can leave the fuse word unloaded
+       until the next reset.
+     - an untrimmed channel
+     - A two-flop reset synchroniser and a fuse load that repeats until
+       its flag is set.
+     - open, with the macro.
+   * - R25
+     - The datasheet gives no input current or capacitance, no supply or
+       vref rejection, no linear range and no settling of a switched
+       sampling load.
+     - the macro cannot be designed in
+     - The integration benches of the macro.
+     - open, with the macro.
+   * - R26
+     - Mains current returns through the reference electrode into vref, 36.9
+       mV peak on the body, which the channel amplifies as signal.
+     - the output clips in the standards' common-mode test
+     - A reference driver on a third electrode.
+     - open, with the reference driver.
+
+9. Review of the hard-macro plan
+--------------------------------
+
+The plan for drawing the periphery and assembling the macro was read with
+the netlists, the core's layout script and its extraction. The findings are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - The DAC step was 81.1 uV at the input at tt and about 74 uV at
+       ss_cold, a span of -2.65 to +2.46 mV against the specification's
+       +-3 mV.
+     - a requirement unmet
+     - A shorter reference diode inside the DAC's common-centroid array,
+       for a step of at least 100 uV at ss_cold.
+     - trimdac_span_high and trimdac_span_low at every corner;
+       offset_27c, offset_0c_70c and model_trim.
+   * - R28
+     - An 80 dB supply rejection cannot be reached with pair A's tail: its
+       output conductance moves pair A's source, which Vpn follows through
+       the gate capacitance, about 72 dB.
+     - a new row would fail
+     - A row of at least 70 dB over the electrode range.
+     - open, with the macro's integration benches.
+   * - R29
+     - Once the decode is drawn, a patch to its schematic reaches no bench,
+       as the Miller fault already showed on the core.
+     - no circuit fault would reach a bench
+     - Each slip in a drawn leaf is planted in its layout script and its
+       schematic together.
+     - phase_margin, gain_41p5 and model_trim catch their faults on the
+       extracted leaves.
+   * - R30
+     - The fs pin sat on a metal 3 spine 1.45 to 2.2 um from two Vpn
+       reaches; the extraction held 0.80 fF fs to vpn and 0.49 fF fsb to
+       vpn, and each fF of unbalanced coupling steps Vpn 156 uV at release.
+     - silicon (DC-step error)
+     - fs and fsb run from their gates straight to pins at the core's
+       right edge, 78 um or more from any Vpn conductor. The MIM array's
+       keep-out and guard come with the macro.
+     - dc_step_up and dc_step_down; the datasheet gives the extracted fs
+       and fsb to vpn capacitance.
+   * - R31
+     - At 53.6 dB the closed-loop time constant is 62 to 66 us, so a
+       switched sampling capacitor holding the previous sample leaves about
+       3 LSB of 12 bits after 250 us.
+     - the row would mislead an integrator
+     - The sampling-load bench reports the acquisition time and the slew
+       rate with no limit.
+     - open, with the macro's integration benches.
+
+10. Review of the modes plan
+----------------------------
+
+The plan for the two channel modes and the reference driver was read with
+the netlists and the control block. The findings are listed in the table
+below, and every one of them is open until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - Overload trip points near the rails sit at -9.2 mV and +17.6 mV at
+       the input, so after a -12 mV artefact the +12 mV step at its end
+       trips nothing and the restore leaves 0.57 s of recovery.
+     - restore worse than none
+     - A window symmetric about vref, at vref - 0.55 V and vref + 0.55 V.
+     - open: the restore rows.
+   * - R33
+     - The driver's protection resistor of at least 189 kOhm carries the
+       mains current too, so 40 dB of loop gain leaves 3.98 mVpp.
+     - the mains row fails
+     - At least 52 dB at 50 Hz with the resistor at its high corner.
+     - open: the driver loop-gain and mains rows.
+   * - R34
+     - A plain integrator keeps 13 deg of margin with 1 MOhm and 500 pF on
+       the body, less with eight elec pins.
+     - the stability row fails
+     - An integrator with a zero below the lowest body pole and a
+       designed roll-off.
+     - open: the driver stability row.
+   * - R35
+     - The driver's input noise reaches every channel one for one, and a
+       driver as quiet as the DDA takes the total to 8.08 uVrms.
+     - the system misses the noise limit
+     - A driver share of at most 3 uVrms at ff_hot.
+     - open: the driver noise row.

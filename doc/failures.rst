@@ -156,6 +156,13 @@ corner.
    capacitance to elec and ls, and ``signoff sim`` at ff_hot then gave
    +0.55 mV and -0.58 mV for the two steps.
 
+1.22 Trim DAC bit nodes at different levels
+   Cause: one steering switch a side for each bit, 2^k times 0.42 um wide,
+   left bit 5's common node 115 mV above bit 0's at ss_cold, so the units
+   of different bits saw different drain voltages.
+   Fix: one 0.42/0.5 switch finger a unit on each side. Every bit node then
+   lies within 0.02 mV of the others.
+
 2. Testbenches
 --------------
 
@@ -212,6 +219,28 @@ corner.
    input) of the operating points, and the bench takes 1.5 minutes at
    ss_cold.
 
+2.10 Noise bench stalled in the vb search
+   Cause: with every leaf extracted, the trial 0.1 V under the 0.1 Hz
+   setting at tt held Vpn through about 3e13 ohm. Its operating point
+   failed and fell back to a transient that ran for more than ten minutes.
+   Fix: the search steps vb down from 0.7 V in 25 mV steps, so no trial
+   lies more than a factor of 8 in resistance below the corner. The noise
+   bench then took 48 s at all three corners.
+
+2.11 Trim span gain read as zero
+   Cause: the span bench first took the 35.5 dB gain from a small DC step
+   on elec with fs high, but the switch then ties Vpn to elec, so the step
+   reaches both inputs and out does not move.
+   Fix: the gain is the 40 Hz passband gain with vb set for a 1 Hz
+   corner, as the production trim takes it.
+
+2.12 Ladder ratios blind to the wiring
+   Cause: the default extraction holds capacitance only, so the first
+   ratio run read 3e-8 dB whatever the drawn wiring did.
+   Fix: the ladder's own configuration extracts resistance. The first
+   layout then read 0.0126 dB at tt, mostly from two-cut via stubs on the
+   vref and s3 links, and stacked via arrays there brought it to 0.0093 dB.
+
 3. Model and control logic
 --------------------------
 
@@ -247,3 +276,62 @@ corner.
    measured crossover and phase margin of each word. At tt the model's
    corners then read 24.8, 11.1, 5.22 and 2.55 kHz against the
    transistors' 25.2, 11.1, 5.22 and 2.55 kHz.
+
+4. Layout
+---------
+
+4.1 Rings on vss wiped the wells inside them
+   Cause: the kit's ring procedure paints its well or substrate type over
+   the whole area inside. A p+ ring drawn around an n-well replaced the
+   well, so DRC found untapped wells and latch-up distances, LVS saw vdd
+   shorted to vss in the bias block and elec to the substrate in the core,
+   and in the trim DAC every n+ tap inside a ring became a p+ tap. Around
+   the deep n-well the same paint broke its n-well ring (dnwell.5).
+   Fix: rings on vss are four tap lines with no fill (``tap_ring`` in
+   ``layout/draw.tcl``). Only a row's own ring still paints its well.
+
+4.2 Shorted dummies kept by LVS
+   Cause: end dummies with source and drain on one net but the gate on vdd
+   were counted as devices, one more of each kind than the schematic.
+   Fix: a dummy's gate joins its strips on metal 1, so gate, source and
+   drain share a net and LVS drops it.
+
+4.3 Mirror row 250 um wide
+   Cause: the mirror drawn as ten fingers of l = 20 um in one diffusion
+   widened the core from 298 um to 418 um.
+   Fix: two rows, dummy a2 a1 b1 b2 dummy over dummy b2 b1 a1 a2 dummy,
+   joined by metal 3 jumpers, and the tails likewise in two rows of ten
+   fingers. The core is 325 um wide.
+
+4.4 Fast-settle wires coupling to vg and vpn
+   Cause: with fsb run out past the pseudo-resistors' gate stubs, the
+   extraction held 4.2 fF from fsb to vg. With the pfet of the switch moved
+   to the row's far end instead, the elec row's vpn track ran above the fs
+   track for 45 um, 0.42 fF from fs to vpn.
+   Fix: the pfet sits at the right end of the elec row and fs drops below
+   its own ring before it turns to the edge. The extraction then holds
+   0.08 fF from fs to vpn and less than 0.05 fF from fsb to vpn or vg.
+
+4.5 Metal 2 slivers at stacked ladder stubs
+   Cause: where a track ran right over the resistor heads, a stub drew its
+   metal 2 from the head's centre to the track's, 2.5 nm apart.
+   Fix: the stub's metal 2 spans both of its via arrays.
+
+4.6 Trim DAC tap rails drawn 105 um off
+   Cause: ``sky130::draw_contact`` centres its contact on the lower left
+   corner of the box, not on its centre.
+   Fix: the box is set on the rail's midpoint before the call.
+
+4.7 Trim DAC gate bars 5 nm low
+   Cause: a placement offset of 0.1775 um rounded down on the 5 nm grid and
+   left metal 1 notches of 50 nm.
+   Fix: the generator's own offset of 0.18 um.
+
+4.8 Contacts too close at ring corners
+   Cause: contacts on every side of a tap ring met at its corners and at
+   the tees with tap rails, 166 mcon.2 errors in the trim DAC.
+   Fix: contacts and metal 1 stop 0.6 um short of each tap line's ends.
+
+4.9 trim_a and trim_b unequal in the trim DAC
+   Cause: trim_a ran beside bit 5's node track, 42 fF against 39 fF.
+   Fix: vdd shield tracks outside the pair and equal stub heights.

@@ -14,15 +14,15 @@
 set sizes {
     pair_a          pfet_01v8_lvt             400      4       16
     pair_b          pfet_01v8_lvt             600      4       24
-    tail            pfet_01v8                 130      10      5
-    tail_top        pfet_01v8_lvt             52       2       2
+    tail            pfet_01v8                 130      10      10
+    tail_top        pfet_01v8_lvt             52       2       4
     tail_ref        pfet_01v8                 50       10      2
     load            pfet_01v8                 100      10      4
     sink            nfet_01v8                 54       19      3
     sink_ref        nfet_01v8                 7.5      19      1
     cascode         nfet_01v8                 10       2       1
     cascode_ref     nfet_01v8                 0.6      20      1
-    mirror          pfet_01v8_lvt             16       20      1
+    mirror          pfet_01v8_lvt             16       20      2
     mirror_cascode  pfet_01v8_lvt             20       2       2
     mirror_ref      pfet_01v8_lvt             1.6      20      1
     driver          nfet_01v8                 10       2       1
@@ -38,7 +38,7 @@ set sizes {
     null            res_high_po_0p69          0.69     63      1
 }
 foreach {key model w l fingers} $sizes {
-    set size($key) [list $model $w $l $fingers]
+    set size($key) [list $model [expr {$w / double($fingers)}] $l]
 }
 
 # ------------------------------------------------------------------------
@@ -49,7 +49,7 @@ foreach {key model w l fingers} $sizes {
 set spines {
     vref vpn vref_shield sink_a5 sink_b5 sink_a4 sink_b4 sink_a3 sink_b3 sink_a2 sink_b2 sink_a1 sink_b1
     in1 in2 vss vb out stage1
-    trim_a trim_b mirror vg fs elec vnp fsb ip1 vdd ip2
+    trim_a trim_b mirror vg elec vnp ip1 vdd ip2
     tail_a tail_b ls rep5 rep11
 }
 set ports  {elec vref vnp vb fs fsb ip1 ip2 in1 in2 trim_a trim_b out vdd vss vpn vg}
@@ -59,6 +59,7 @@ set ports  {elec vref vnp vb fs fsb ip1 ip2 in1 in2 trim_a trim_b out vdd vss vp
 # ------------------------------------------------------------------------
 set track_pitch   0.8
 set ring_gap      1.0
+set outer_gap     1.0
 set island_gap    1.5
 set row_gap       3.0
 set spine_pitch   1.0
@@ -73,221 +74,72 @@ set column(right) 5.0
 # ------------------------------------------------------------------------
 # drawing helpers
 # ------------------------------------------------------------------------
-proc grid {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
-    paint $layer
-}
-
-proc at {x y} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-}
-
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    sky130::via2_draw
-}
-
-proc stack23 {x y} {
-    via2 $x $y
-    via3 $x $y
-    rect m3 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    sky130::via3_draw
-}
-
-proc place {cell x y {orient ""}} {
-    at 0 0
-    getcell $cell {*}$orient child 0 0 parent [grid $x]um [grid $y]um
-}
-
-proc device_cell {key nf} {
-    lassign $::size($key) model w l fingers
-    set cell biavel_core_${key}_$nf
-    if {[lsearch $::cells $cell] < 0} {
-        lappend ::cells $cell
-        load $cell -silent
-        at 0 0
-        set finger [expr {$w / double($fingers)}]
-        set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
-            [list w $finger l $l nf $nf guard 0 topc 1 botc 0]]
-        sky130::sky130_fd_pr__${model}_draw $params
-        load biavel_core
-    }
-    return $cell
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc reach {net y side} {
     lappend ::reaches($net) [list $y $side]
 }
 
 # ------------------------------------------------------------------------
-# one row of islands inside one well or substrate ring
+# rows
 # ------------------------------------------------------------------------
-# An island is {key strips gates}: strips lists the net of every source or
-# drain strip ("-" for an inner node left unwired), gates one net or one
-# net a finger. Strip tracks run over the diffusion (inside) or under it
-# (below); gate tracks always run above.
-proc row {name side body body_net mode islands} {
-    global track_pitch ring_gap island_gap row_gap column left_edge right_edge rise_x spines
+source [file join [file dirname [info script]] rows.tcl]
+set top_cell biavel_core
 
-    # island widths and track lists
-    set strip_nets {}
-    set gate_nets  {}
-    set width      0.0
-    set tallest    0.0
-    foreach island $islands {
-        lassign $island key strips gates
-        lassign $::size($key) model w l fingers
-        set nf     [expr {[llength $strips] - 1}]
-        set finger [expr {$w / double($fingers)}]
-        set pitch  [expr {$l + 0.29}]
-        set width  [expr {$width + $nf * $pitch + 0.29 + $island_gap}]
-        set tallest [expr {max($tallest, $finger)}]
-        foreach net $strips {
-            if {$net ne "-" && [lsearch $strip_nets $net] < 0} {lappend strip_nets $net}
-        }
-        foreach net $gates {
-            if {[lsearch $gate_nets $net] < 0} {lappend gate_nets $net}
-        }
-    }
-    set width [expr {$width - $island_gap}]
-    if {[lsearch $strip_nets $body_net] < 0} {lappend strip_nets $body_net}
+# A row's track leaves for the channel where its net has a spine: a left
+# row's track runs to its spine on metal 2, a right row's to the rise at the
+# channel edge. On the right, vref takes the spine that shields vpn.
+proc channel_end {name side net y} {
+    if {$side eq "right"} {set column left} else {set column right}
+    set spine $net
+    if {$net eq "vref" && $column eq "right"} {set spine vref_shield}
+    if {$spine ni $::spines} {return ""}
+    reach $spine $y $column
+    if {$column eq "left"} {return [spine_x $spine]}
+    return $::rise_x
+}
 
-    # vertical budget
-    set strip_count [llength $strip_nets]
-    if {$mode eq "inside"} {
-        set below 0.13
+# A row in the left or right column, stacked on the rows below it. Each
+# right-hand well also gets a p+ ring on vss outside its own, and the
+# column's metal 1 strip beside the channel joins those rings.
+proc core_row {name column body body_net mode islands} {
+    set bottom [expr {$::column($column) + $::row_gap}]
+    if {$column eq "left"} {
+        row $name [expr {$::left_edge - [row_width $islands]}] $bottom right $body $body_net $mode $islands
     } else {
-        set below [expr {0.6 + ($strip_count - 1) * $track_pitch + 0.19}]
+        row $name $::right_edge $bottom left $body $body_net $mode $islands
     }
-    set gate_base [expr {$tallest + 0.935}]
-    set above [expr {$gate_base + ([llength $gate_nets] - 1) * $track_pitch + 0.19}]
-    set ring_bottom [expr {$column($side) + $row_gap}]
-    set y0 [grid [expr {$ring_bottom + $ring_gap + $below}]]
-    set ring_top [expr {$y0 + $above + $ring_gap}]
-    set column($side) $ring_top
-    if {$side eq "left"} {
-        set ring_right $left_edge
-        set ring_left  [expr {$left_edge - 2 * $ring_gap - $width}]
+    lassign $::row_box($name) x0 y0 x1 y1
+    set ::column($column) $y1
+    if {$body eq "nwell" && $column eq "right" && $name ne "elec"} {
+        set gap $::outer_gap
+        tap_ring p [expr {$x0 - $gap}] [expr {$y0 - $gap}] [expr {$x1 + $gap}] [expr {$y1 + $gap}]
+        lappend ::outer_rows $name
+    }
+}
+set outer_rows {}
+
+# A net local to two rows joins through a metal 3 jumper, where both strip
+# tracks overlap or else midway between them, with the tracks run out to
+# it. Each further jumper between the same rows moves 1 um to the right.
+proc join_rows {net lower upper} {
+    lassign $::track_span($lower,strip,$net) x0 x1 y0
+    lassign $::track_span($upper,strip,$net) g0 g1 y1
+    set key $lower,$upper
+    if {![info exists ::jumpers($key)]} {set ::jumpers($key) 0}
+    if {max($x0, $g0) <= min($x1, $g1)} {
+        set x [expr {max($x0, $g0)}]
     } else {
-        set ring_left  $right_edge
-        set ring_right [expr {$right_edge + 2 * $ring_gap + $width}]
+        set x [expr {(max($x0, $g0) + min($x1, $g1)) / 2.0}]
     }
-    set ::row_box($name) [list $ring_left $ring_bottom $ring_right $ring_top]
-
-    # track heights
-    set index 0
-    foreach net $strip_nets {
-        if {$mode eq "inside"} {
-            set track($net) [expr {$y0 + 0.6 + $index * $track_pitch}]
-        } else {
-            set track($net) [expr {$y0 - 0.6 - $index * $track_pitch}]
-        }
-        set low($net)  $ring_right
-        set high($net) $ring_left
-        incr index
+    set x [expr {$x + $::jumpers($key)}]
+    incr ::jumpers($key)
+    foreach {low high y} [list $x0 $x1 $y0 $g0 $g1 $y1] {
+        rect m2 [expr {min($low, $x) - 0.19}] [expr {$y - 0.19}] [expr {max($high, $x) + 0.19}] [expr {$y + 0.19}]
+        via2 $x $y
     }
-    set index 0
-    foreach net $gate_nets {
-        set gate_track($net) [expr {$y0 + $gate_base + $index * $track_pitch}]
-        set gate_low($net)   $ring_right
-        set gate_high($net)  $ring_left
-        incr index
-    }
-
-    # islands, stubs and vias
-    set x [expr {$ring_left + $ring_gap}]
-    foreach island $islands {
-        lassign $island key strips gates
-        lassign $::size($key) model w l fingers
-        set nf     [expr {[llength $strips] - 1}]
-        set finger [expr {$w / double($fingers)}]
-        set pitch  [expr {$l + 0.29}]
-        set span   [expr {$nf * $pitch + 0.29}]
-        set centre [expr {$x + $span / 2.0}]
-        if {[string match pfet* $model]} {set poly_gap 0.32} else {set poly_gap 0.275}
-        place [device_cell $key $nf] $centre [expr {$y0 + $finger / 2.0 + ($poly_gap + 0.035) / 2.0}]
-
-        for {set j 0} {$j <= $nf} {incr j} {
-            set net [lindex $strips $j]
-            if {$net eq "-"} continue
-            set xs [expr {$centre + ($j - $nf / 2.0) * $pitch}]
-            if {$mode ne "inside"} {
-                rect m1 [expr {$xs - 0.115}] [expr {$track($net) - 0.13}] [expr {$xs + 0.115}] [expr {$y0 + 0.2}]
-            }
-            via1 $xs $track($net)
-            set low($net)  [expr {min($low($net), $xs - 0.3)}]
-            set high($net) [expr {max($high($net), $xs + 0.3)}]
-        }
-        for {set i 0} {$i < $nf} {incr i} {
-            if {[llength $gates] == 1} {set net $gates} else {set net [lindex $gates $i]}
-            set xg [expr {$centre + ($i - ($nf - 1) / 2.0) * $pitch}]
-            set pad [expr {$y0 + $finger + $poly_gap}]
-            rect m1 [expr {$xg - 0.13}] $pad [expr {$xg + 0.13}] [expr {$gate_track($net) + 0.13}]
-            via1 $xg $gate_track($net)
-            set gate_low($net)  [expr {min($gate_low($net), $xg - 0.3)}]
-            set gate_high($net) [expr {max($gate_high($net), $xg + 0.3)}]
-        }
-        set x [expr {$x + $span + $island_gap}]
-    }
-
-    # well or substrate ring, tied on the channel side
-    if {$body eq "nwell"} {
-        set ring {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
-    } else {
-        set ring {plus_diff_type psd plus_contact_type psc sub_type pwell}
-    }
-    if {$side eq "left"} {
-        lappend ring viagr 100
-        set tie_x $ring_right
-    } else {
-        lappend ring viagl 100
-        set tie_x $ring_left
-    }
-    at [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_bottom + $ring_top) / 2.0}]
-    sky130::guard_ring [grid [expr {$ring_right - $ring_left}]] [grid [expr {$ring_top - $ring_bottom}]] \
-        [dict merge $sky130::ruleset $ring]
-    via1 $tie_x $track($body_net)
-    set low($body_net)  [expr {min($low($body_net), $tie_x - 0.3)}]
-    set high($body_net) [expr {max($high($body_net), $tie_x + 0.3)}]
-
-    # tracks, run out to the channel where the net has a spine
-    foreach kind {strip gate} {
-        if {$kind eq "strip"} {set nets $strip_nets} else {set nets $gate_nets}
-        foreach net $nets {
-            if {$kind eq "strip"} {
-                set y $track($net); set x0 $low($net); set x1 $high($net)
-            } else {
-                set y $gate_track($net); set x0 $gate_low($net); set x1 $gate_high($net)
-            }
-            set spine $net
-            if {$net eq "vref" && $side eq "right"} {set spine vref_shield}
-            if {[lsearch $spines $spine] >= 0} {
-                if {$side eq "left"} {
-                    set x1 [spine_x $spine]
-                } else {
-                    set x0 $rise_x
-                }
-                reach $spine $y $side
-            } else {
-                incr ::local_tracks($net)
-            }
-            rect m2 [expr {$x0 - 0.19}] [expr {$y - 0.19}] [expr {$x1 + 0.19}] [expr {$y + 0.19}]
-            set ::track_span($name,$kind,$net) [list $x0 $x1 $y]
-        }
-    }
+    rect m3 [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
+    incr ::local_tracks($net) -1
 }
 
 proc spine_x {net} {
@@ -305,19 +157,29 @@ at 0 0
 # ------------------------------------------------------------------------
 # left column: MIM array, Miller capacitor and nulling resistor
 # ------------------------------------------------------------------------
+# Magic counts metal 4 over a top plate as wire capacitance to the bottom
+# plate that silicon does not have, so each top-plate contact is cut to a
+# strip of 3% of the plate's width on one edge: "+" keeps the cell's west
+# edge, "-" its east edge.
+set plate_cover(cap)  +3
+set plate_cover(comp) -3
 foreach key {cap comp} {
     lassign $size($key) model w l fingers
     load biavel_core_$key -silent
     at 0 0
-    sky130::sky130_fd_pr__${model}_draw [dict merge [sky130::sky130_fd_pr__${model}_defaults] [list w $w l $l]]
+    sky130::sky130_fd_pr__${model}_draw [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+        [list w $w l $l ccov $plate_cover($key)]]
     select top cell
     set cap_box($key) [lmap value [box values] {magic::i2u $value}]
     load biavel_core
 }
 lassign $size(null) model null_w null_l
+set plate_half  [expr {[lindex $size(cap) 2] / 2.0}]
+set strip_width [expr {max(0.32, ([lindex $size(cap) 1] - 0.4) * 0.03)}]
+set strip_edge  [expr {$plate_half - 0.2}]
 
 # Every unit is flipped so that its bottom-plate contact faces outwards and
-# the gaps between units stay free for the top-plate cross.
+# its top-plate strip lies on the inner edge, beside the middle gap.
 set cap_gap    2.0
 set cap_step_x [expr {[lindex $cap_box(cap) 2] - [lindex $cap_box(cap) 0] + $cap_gap}]
 set cap_step_y [expr {[lindex $cap_box(cap) 3] - [lindex $cap_box(cap) 1] + $cap_gap}]
@@ -335,29 +197,33 @@ place biavel_core_cap $array_x1 $array_y1
 set sheet_x0 [expr {$array_x0 - [lindex $cap_box(cap) 2]}]
 set sheet_y0 [expr {$array_y0 + [lindex $cap_box(cap) 1]}]
 set sheet_y1 [expr {$array_y1 + [lindex $cap_box(cap) 3]}]
+set gap_x    [expr {($array_x0 + $array_x1) / 2.0}]
 rect m3 $sheet_x0 $sheet_y0 $array_right $sheet_y1
 # The vref strap lies under the vpn strap and shields it from below.
 set vpn_y [expr {$sheet_y1 + 2.0}]
-rect m3 [expr {$array_right - 20.0}] $sheet_y1 $array_right [expr {$vpn_y + 1.5}]
+rect m3 [expr {$gap_x - 1.5}] $sheet_y1 $array_right [expr {$vpn_y + 1.5}]
 rect m3 $array_right [expr {$vpn_y - 1.5}] [expr {[spine_x vref] + 0.22}] [expr {$vpn_y + 1.5}]
 reach vref $vpn_y left
 
-# top plates: metal 4 bars across the gaps, out to the vpn spine
+# top plates: one metal 4 bar up the middle gap, a stub to each strip, out
+# to the vpn spine above the array
 set cross_y [expr {($array_y0 + $array_y1) / 2.0}]
 foreach y [list $array_y0 $array_y1] {
-    rect m4 $array_x0 [expr {$y - 0.5}] $array_x1 [expr {$y + 0.5}]
+    rect m4 [expr {$array_x0 + $strip_edge - $strip_width}] [expr {$y - 0.5}] \
+        [expr {$array_x1 - $strip_edge + $strip_width}] [expr {$y + 0.5}]
 }
-rect m4 [expr {$array_x1 - 0.5}] $array_y0 [expr {$array_x1 + 0.5}] [expr {$vpn_y + 0.5}]
-rect m4 $array_x1 [expr {$vpn_y - 0.5}] [expr {[spine_x vpn] + 0.2}] [expr {$vpn_y + 0.5}]
+rect m4 [expr {$gap_x - 0.5}] [expr {$array_y0 - 0.5}] [expr {$gap_x + 0.5}] [expr {$vpn_y + 0.5}]
+rect m4 [expr {$gap_x - 0.5}] [expr {$vpn_y - 0.5}] [expr {[spine_x vpn] + 0.2}] [expr {$vpn_y + 0.5}]
 via3 [spine_x vpn] $vpn_y
 reach vpn $vpn_y mim
 
-# Miller capacitor left of the array
+# Miller capacitor left of the array, its top-plate strip on the far side
 set comp_x [expr {$sheet_x0 - 3.0 - [lindex $cap_box(comp) 2]}]
 place biavel_core_comp $comp_x $cross_y h
 set comp_plate_x [expr {$comp_x + [lindex $cap_box(comp) 0] + 0.6}]
+set comp_strip_x [expr {$comp_x - $strip_edge + $strip_width / 2.0}]
 
-# nulling resistor, comp end down to the capacitor's top plate
+# nulling resistor, comp end down and across to the capacitor's strip
 load biavel_core_null -silent
 at 0 0
 sky130::sky130_fd_pr__res_high_po_0p69_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p69_defaults] \
@@ -370,16 +236,17 @@ set comp_y   [expr {$cross_y - $null_end}]
 via1 $null_x $comp_y
 rect m2 [expr {$null_x - 0.2}] [expr {$comp_y - 0.2}] [expr {$null_x + 1.5}] [expr {$comp_y + 0.2}]
 stack23 [expr {$null_x + 1.3}] $comp_y
-rect m4 [expr {$null_x + 1.1}] [expr {$comp_y - 0.3}] [expr {$comp_x + 5.0}] [expr {$comp_y + 0.3}]
-rect m4 [expr {$comp_x + 4.4}] [expr {$comp_y - 0.3}] [expr {$comp_x + 5.0}] [expr {$cross_y - 5.0}]
+rect m4 [expr {$null_x + 1.1}] [expr {$comp_y - 0.3}] [expr {$comp_strip_x + 0.3}] [expr {$comp_y + 0.3}]
+rect m4 [expr {$comp_strip_x - 0.3}] [expr {$comp_y - 0.3}] [expr {$comp_strip_x + 0.3}] [expr {$cross_y - 5.0}]
 set stage_y [expr {$cross_y + $null_end}]
 via1 $null_x $stage_y
 set column(left) [expr {max($vpn_y + 1.5, $stage_y + 1.0)}]
+set mim_top [expr {$column(left) + 1.0}]
 
 # ------------------------------------------------------------------------
 # right column: transmission gate nfet in its deep n-well
 # ------------------------------------------------------------------------
-row gate_n right psub elec below {
+core_row gate_n right psub elec below {
     {gate_n        {vpn elec}                 fs}
 }
 lassign $row_box(gate_n) x0 y0 x1 y1
@@ -392,11 +259,23 @@ set column(right) [expr {$dnw_top - 1.5}]
 # right column: PMOS rows
 # ------------------------------------------------------------------------
 # The elec well overlaps the deep n-well's ring, which ties that ring too.
-row elec right nwell elec below {
+# The pfet of the transmission gate sits at the row's right end, so fsb
+# runs out to the edge without passing the pseudo-resistors' gates.
+core_row elec right nwell elec below {
+    {pseudo        {elec - vpn}               vg}
     {gate_p        {vpn elec}                 fsb}
-    {pseudo        {vpn - elec}               vg}
 }
 rect nwell [expr {$x0 - 2.4}] [expr {$dnw_top - 0.2}] [expr {$x1 + 2.4}] [expr {[lindex $row_box(elec) 1] + 0.3}]
+
+# The deep n-well and the elec well share one p+ ring on vss, whose top
+# side runs between the transmission gate and pair A.
+lassign $row_box(elec) elec_left - elec_right elec_top
+set block_left   [expr {min($x0 - 2.4, $elec_left - 0.5) - 1.5}]
+set block_right  [expr {max($x1 + 2.4, $elec_right + 0.5) + 1.5}]
+set block_bottom [expr {$y0 - 2.4 - 1.5}]
+set block_top    [expr {$elec_top + 0.5 + 1.5}]
+tap_ring p $block_left $block_bottom $block_right $block_top
+set bus_y $block_bottom
 
 # extra room between the deep n-well and the tail_a well
 set column(right) [expr {$column(right) + 3.0}]
@@ -420,7 +299,7 @@ proc pair_row {name units tail a_gate a_drain b_gate b_drain flip} {
     }
     lappend strips $tail
     lappend gates  $tail
-    row $name right nwell $tail inside [list [list [string range $name 0 5] $strips $gates]]
+    core_row $name right nwell $tail inside [list [list [string range $name 0 5] $strips $gates]]
 }
 pair_row pair_a_lower 2 tail_a elec trim_b vpn trim_a 0
 pair_row pair_a_upper 2 tail_a elec trim_b vpn trim_a 1
@@ -429,32 +308,55 @@ pair_row pair_b_row_2 3 tail_b vref trim_b vnp trim_a 1
 pair_row pair_b_row_3 3 tail_b vref trim_b vnp trim_a 0
 pair_row pair_b_row_4 3 tail_b vref trim_b vnp trim_a 1
 
-# Tails share one row as ABBAABBAAB, each 5 fingers of 26 um.
-row tails right nwell vdd inside {
-    {tail          {tail_a_s vdd tail_b_s vdd tail_a_s vdd tail_b_s vdd tail_a_s vdd tail_b_s}   ip1}
-    {tail_top      {tail_a tail_a_s tail_a}               ip1}
-    {tail_top      {tail_b tail_b_s tail_b}               ip1}
+# Tails in two rows of ten 13 um fingers, ABBAABBAAB over BAABBAABBA, so
+# both centroids fall on the middle of the pair of rows. The halves of each
+# self-cascode top device sit cross-wise at the row ends, and a shorted
+# dummy closes each end of the tail diffusion.
+set tail_row 0
+foreach {left right first} {a b tail_a_s b a tail_b_s} {
+    incr tail_row
+    set other [expr {$first eq "tail_a_s" ? "tail_b_s" : "tail_a_s"}]
+    set strips [list $first]
+    for {set finger 0} {$finger < 10} {incr finger} {
+        lappend strips [lindex [list vdd $other vdd $first] [expr {$finger % 4}]]
+    }
+    core_row tails_$tail_row right nwell vdd inside [list \
+        [list tail_top  [list tail_${left}_s tail_$left tail_${left}_s]     ip1] \
+        [dummied tail   $strips                                            ip1] \
+        [list tail_top  [list tail_${right}_s tail_$right tail_${right}_s]  ip1] \
+    ]
 }
+join_rows tail_a_s tails_1 tails_2
+join_rows tail_b_s tails_1 tails_2
 
-# Mirror halves in series, placed a1 b1 b2 a2 around a shared vdd strip.
-row mirror right nwell vdd below {
-    {mirror_ref     {ip2 vdd}                        ip2}
-    {mirror_cascode {mirror load_a}                  ip2}
-    {mirror         {mirror_a vdd - load_b}          mirror}
-    {mirror         {mirror_a load_a}                mirror}
-    {mirror_cascode {stage1 load_b stage1}           ip2}
-    {mirror_cascode {load_a mirror}                  ip2}
+# Mirror halves in two rows, split in two fingers each: dummy a2 a1 b1 b2
+# dummy over dummy b2 b1 a1 a2 dummy, so every half has its centroid in the
+# middle of the pair. The cascode fingers sit cross-wise at the row ends,
+# and a shorted dummy closes each end of the mirror diffusion.
+core_row mirror_1 right nwell vdd below [list \
+    {mirror_ref     {ip2 vdd}                                         ip2} \
+    {mirror_cascode {mirror load_a}                                   ip2} \
+    [dummied mirror {load_a mirror_a vdd mirror_b load_b}             mirror] \
+    {mirror_cascode {load_b stage1}                                   ip2} \
+]
+core_row mirror_2 right nwell vdd below [list \
+    {mirror_cascode {stage1 load_b}                                   ip2} \
+    [dummied mirror {load_b mirror_b vdd mirror_a load_a}             mirror] \
+    {mirror_cascode {load_a mirror}                                   ip2} \
+]
+foreach net {load_a load_b mirror_a mirror_b} {
+    join_rows $net mirror_1 mirror_2
 }
 
 # replica stack of sixteen, folded over three rows in the ls well
-row level_shift right nwell ls below {
+core_row level_shift right nwell ls below {
     {follower      {vss ls}                   elec}
     {replica       {ls - - - - rep5}          vg}
 }
-row replica_middle right nwell ls below {
+core_row replica_middle right nwell ls below {
     {replica       {rep5 - - - - - rep11}     vg}
 }
-row replica_top right nwell ls below {
+core_row replica_top right nwell ls below {
     {replica       {rep11 - - - - vg}         vg}
 }
 
@@ -466,7 +368,7 @@ row replica_top right nwell ls below {
 set vpn_top [tcl::mathfunc::max {*}[lmap point $reaches(vpn) {lindex $point 0}]]
 set column(left) [expr {max($column(left), $vpn_top + 1.0)}]
 
-row small_nmos left psub vss below {
+core_row small_nmos left psub vss below {
     {cascode_ref   {in2 vss}                  in2}
     {cascode       {mirror trim_a}            in2}
     {driver        {out vss}                  stage1}
@@ -484,55 +386,123 @@ lassign $track_span(small_nmos,strip,stage1) stage_x - stage_track
 rect m2 [expr {$null_x - 0.19}] [expr {$stage_y - 0.19}] [expr {$null_x + 0.19}] [expr {$stage_track + 0.19}]
 rect m2 [expr {$null_x - 0.19}] [expr {$stage_track - 0.19}] [expr {$stage_x + 0.19}] [expr {$stage_track + 0.19}]
 
-row sink_ref left psub vss inside {
+core_row sink_ref left psub vss inside {
     {sink_ref      {in1 - - - - - vss}        in1}
 }
 
 # Sinks checkerboard over six rows, one A and one B device a row. Each
 # device is three 18 um fingers, because a 27 um finger puts its middle
 # more than 15 um from the ring's taps (LU.2).
-row sink_1 left psub vss inside {
+core_row sink_1 left psub vss inside {
     {sink          {sink_a5 vss sink_a5 vss}                   in1}
     {sink          {sink_b5 vss sink_b5 vss}                   in1}
 }
-row sink_2 left psub vss inside {
+core_row sink_2 left psub vss inside {
     {sink          {sink_b4 sink_b5 sink_b4 sink_b5}           in1}
     {sink          {sink_a4 sink_a5 sink_a4 sink_a5}           in1}
 }
-row sink_3 left psub vss inside {
+core_row sink_3 left psub vss inside {
     {sink          {sink_a3 sink_a4 sink_a3 sink_a4}           in1}
     {sink          {sink_b3 sink_b4 sink_b3 sink_b4}           in1}
 }
-row sink_4 left psub vss inside {
+core_row sink_4 left psub vss inside {
     {sink          {sink_b2 sink_b3 sink_b2 sink_b3}           in1}
     {sink          {sink_a2 sink_a3 sink_a2 sink_a3}           in1}
 }
-row sink_5 left psub vss inside {
+core_row sink_5 left psub vss inside {
     {sink          {sink_a1 sink_a2 sink_a1 sink_a2}           in1}
     {sink          {sink_b1 sink_b2 sink_b1 sink_b2}           in1}
 }
-row sink_6 left psub vss inside {
+core_row sink_6 left psub vss inside {
     {sink          {trim_b sink_b1 trim_b sink_b1}             in1}
     {sink          {trim_a sink_a1 trim_a sink_a1}             in1}
 }
 
 # loads, then the series tail reference: outer fingers from vdd, inner to ip1
-row loads left nwell vdd inside {
+core_row loads left nwell vdd inside {
     {load          {vdd out vdd out vdd out vdd out vdd}   ip1}
     {tail_ref      {vdd tail_ref ip1 tail_ref vdd}         ip1}
 }
 
 # ls feed, four in series
-row feed left nwell vdd below {
+core_row feed left nwell vdd below {
     {feed          {vdd - - - ls}             ip1}
 }
 
 # ------------------------------------------------------------------------
+# fast-settle pins at the right edge
+# ------------------------------------------------------------------------
+# fs and fsb run from the gate's own track straight out to the right edge,
+# away from every Vpn conductor, so their pins lie far from the input.
+set core_right [tcl::mathfunc::max {*}[lmap name [array names row_box] {lindex $row_box($name) 2}]]
+set core_right [expr {$core_right + $outer_gap + 2.0}]
+# fs drops below its own ring first, because the elec row's vpn track runs
+# right above the gate's track.
+lassign $track_span(gate_n,gate,fs) - fs_x fs_y
+lassign $row_box(gate_n) - gate_bottom gate_right
+set drop_x [expr {$gate_right + 0.6}]
+set low_y  [expr {$gate_bottom - 1.0}]
+rect m2 [expr {$fs_x - 0.19}] [expr {$fs_y - 0.19}] [expr {$drop_x + 0.19}] [expr {$fs_y + 0.19}]
+via2 $drop_x $fs_y
+via2 $drop_x $low_y
+rect m3 [expr {$drop_x - 0.15}] [expr {$low_y - 0.15}] [expr {$drop_x + 0.15}] [expr {$fs_y + 0.15}]
+set pin_y(fs) $low_y
+set pin_x(fs) $drop_x
+lassign $track_span(elec,gate,fsb) - pin_x(fsb) pin_y(fsb)
+foreach net {fs fsb} {
+    set y $pin_y($net)
+    rect m2 [expr {$pin_x($net) - 0.19}] [expr {$y - 0.19}] $core_right [expr {$y + 0.19}]
+    via2 [expr {$core_right - 0.3}] $y
+    rect m3 [expr {$core_right - 0.6}] [expr {$y - 0.3}] $core_right [expr {$y + 0.3}]
+    label $net c m3
+    incr local_tracks($net) -1
+}
+
+# ------------------------------------------------------------------------
+# substrate ties on vss
+# ------------------------------------------------------------------------
+# The right column's p+ rings join on a metal 1 strip beside the channel,
+# which meets the bus under the core. The bus also takes the ring around
+# the capacitors and the tap pair under the vpn spine, and rises to the vss
+# spine in the channel.
+set strip_x [expr {$right_edge - $outer_gap}]
+set strip_top [tcl::mathfunc::max {*}[lmap name $outer_rows {lindex $row_box($name) 3}]]
+rect m1 [expr {$strip_x - 0.15}] $bus_y [expr {$strip_x + 0.15}] [expr {$strip_top + $outer_gap}]
+
+set mim_left  [expr {$null_x - 3.0}]
+set mim_right [expr {$array_right + 1.0}]
+tap_ring p $mim_left $bus_y $mim_right $mim_top
+
+set vpn_ys   [lmap point $reaches(vpn) {lindex $point 0}]
+set vpn_top  [tcl::mathfunc::max {*}$vpn_ys]
+set tap_top  [expr {$vpn_top + 2.0}]
+tap_ring p [expr {[spine_x vpn] - 1.0}] $bus_y [expr {[spine_x vpn] + 1.0}] $tap_top
+
+rect m1 $mim_left [expr {$bus_y - 0.15}] $block_left [expr {$bus_y + 0.15}]
+via1 [spine_x vss] $bus_y
+via2 [spine_x vss] $bus_y
+reach vss $bus_y none
+
+# ------------------------------------------------------------------------
+# vref shield on metal 5
+# ------------------------------------------------------------------------
+# One sheet covers the capacitor array, the vpn spine and its branches, the
+# transmission gate, the pseudo-resistors and pair A. It takes vref from a
+# tab of the bottom-plate sheet below the array.
+set tab_y [expr {$sheet_y0 - 2.0}]
+rect m3 $sheet_x0 [expr {$tab_y - 1.0}] $array_right $sheet_y0
+for {set x [expr {$sheet_x0 + 4.0}]} {$x < $array_right - 2.0} {set x [expr {$x + 8.0}]} {
+    via3 $x $tab_y
+    via4 $x $tab_y
+}
+set shield_right [tcl::mathfunc::max {*}[lmap name {gate_n elec pair_a_lower pair_a_upper} {lindex $row_box($name) 2}]]
+rect m5 [expr {$sheet_x0 - 2.0}] [expr {min($bus_y, $tab_y - 1.5)}] [expr {$shield_right + $outer_gap + 1.0}] \
+    [expr {[lindex $row_box(pair_a_upper) 3] + $outer_gap + 1.0}]
+
+# ------------------------------------------------------------------------
 # channel: spines, rises from the right rows and port labels
 # ------------------------------------------------------------------------
-foreach net [array names local_tracks] {
-    if {$local_tracks($net) > 1} {error "net $net has $local_tracks($net) tracks and no spine"}
-}
+check_local_tracks
 
 # both vref spines run past the ends of vpn and join there
 set vpn_ys [lmap point $reaches(vpn) {lindex $point 0}]

@@ -36,8 +36,8 @@ xload_ip2  ip2_load  ip2_load  vdd  vdd  sky130_fd_pr__pfet_01v8  l=8  w=8  ad=2
 xload_in1  in1_load  in1_load  0    0    sky130_fd_pr__nfet_01v8  l=8  w=4  ad=1.16  as=1.16  pd=8.58   ps=8.58
 xload_in2  in2_load  in2_load  0    0    sky130_fd_pr__nfet_01v8  l=8  w=4  ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* trim DAC diode stand-in, its 61 unit sources as one device
-xload_idac idac_load idac_load vdd_dac vdd_dac  sky130_fd_pr__pfet_01v8  l=20  w=183  ad=53.07  as=53.07  pd=366.58  ps=366.58
+* trim DAC diode stand-in, its 40 unit sources as one device
+xload_idac idac_load idac_load vdd_dac vdd_dac  sky130_fd_pr__pfet_01v8  l=20  w=120  ad=34.8   as=34.8   pd=240.58  ps=240.58
 
 * ---------------------------------------------------------------- compliance copy
 * A second block with its pins on swept sources gives the output

@@ -112,7 +112,8 @@ echo "difference_63_na = $&code_63"
 
 * step size and linearity
 let lsb = (difference[63] - difference[0])/63
-let input_gm = 28u
+* pair A's 23.4 uS at tt through the 0.857 divider at Vpn
+let input_gm = 20u
 let lsb_input_uv = 1e-3*lsb/input_gm
 let unit_na = total[32]/64
 let reference_na = @m.xbias.xidac_1.msky130_fd_pr__nfet_01v8[id]*1e9

@@ -29,11 +29,11 @@ blocks, one file each, as shown below.
 
 | Block | File | Contents |
 |---|---|---|
-| core | `spice/biavel_core.spice` | DDA with its pseudo-resistors, their gate drive (an lvt follower on elec and a sixteen-device replica stack), transmission gate and MIM; drawn by `layout/biavel_core.tcl` |
-| bias | `spice/biavel_bias.spice` | wide-swing cascode mirrors from the bench current |
-| ladder | `spice/biavel_ladder.spice` | res_high_po string with NMOS tap switches (written by `scripts/gen_ladder.tcl`) |
-| trimdac | `spice/biavel_trimdac.spice` | 6-bit binary-weighted current steering (written by `scripts/gen_trimdac.tcl`) |
-| decode | `spice/biavel_decode.spice` | static CMOS gain decoder, fs and trim buffers |
+| core | `spice/biavel_core.spice` | DDA with its pseudo-resistors, their gate drive (an lvt follower on elec and a sixteen-device replica stack), transmission gate and MIM; drawn by `layout/biavel_core.tcl` under a metal 5 vref shield |
+| bias | `spice/biavel_bias.spice` | wide-swing cascode mirrors from the bench current; drawn by `layout/biavel_bias.tcl` |
+| ladder | `spice/biavel_ladder.spice` | res_high_po string with NMOS tap switches (written by `scripts/gen_ladder.tcl`); drawn by `layout/biavel_ladder.tcl` |
+| trimdac | `spice/biavel_trimdac.spice` | 6-bit binary-weighted current steering from a 40-unit reference in one common-centroid array (written by `scripts/gen_trimdac.tcl`); drawn by `layout/biavel_trimdac.tcl` |
+| decode | `spice/biavel_decode.spice` | static CMOS gain decoder, fs and trim buffers; drawn by `layout/biavel_decode.tcl` |
 
 The control logic `rtl/biavel_ctrl.sv` registers the gain and fuse trim
 words and holds fs for 328 cycles of the 32.768 kHz clock after reset and
@@ -77,19 +77,22 @@ of 6 uVrms of noise is missed at tt (6.29 uVrms) and ff_hot (7.13 uVrms).
 
 Two commands cover normal work. `make sim` runs every channel testbench at
 the typical corner through `signoff sim`, without mismatch samples, and
-prints its figures in about a minute (52 s on 8 cores). `make test`
-rebuilds the generated netlists and the drawn core's GDS, and runs the
-unit tests of the production trim, of the noise bench's ranking script
-and of the model's parameter extraction.
+prints its figures. `make test` rebuilds the generated netlists, every
+leaf's GDS and the renamed schematic copies that the leaf benches hold
+beside each extraction, and runs the unit tests of the production trim,
+of the noise bench's ranking script and of the model's parameter
+extraction.
 
     make sim
     make test
 
-`make signoff` runs the whole sign-off on both configurations. `make blocks`
+`make signoff` runs the whole sign-off on every configuration in
+`signoff/`: the channel, and each drawn leaf on its own. `make blocks`
 runs the block testbenches in `benches/blocks` at tt with plain ngspice, and
 `make crossings` runs them at the corner crossings and rewrites
-`doc/crossings.rst`. `make layout` writes `build/layout/biavel_core.gds`,
-and `make layout-png` redraws `doc/biavel_core_layout.png` from it.
+`doc/crossings.rst`. `make layout` writes the GDS of every leaf under
+`build/layout`, and `make layout-png` redraws the layout pictures in `doc`
+from them.
 `make curves` redraws the datasheet curves in `doc/curves` from a model
 bench run at tt, and `make model-params` rewrites
 `tests/cases/model_tt.params`, the typical parameter set that the control
@@ -116,13 +119,13 @@ Python, and the layout picture's script, which KLayout runs in Python.
 | Folder | Contents |
 |---|---|
 | `spice/` | the channel and its leaf blocks |
-| `layout/` | the Magic script that draws the core |
+| `layout/` | the Magic scripts that draw the five leaves, with their shared drawing and row procedures |
 | `model/` | the real-number model, its testbench, the parameter extraction and the `model` bench |
 | `rtl/` | the control logic |
 | `flow/` | the control logic's OpenROAD flow settings, constraints and run script |
-| `benches/` | channel testbenches (plain ngspice decks), the noise ranking script, `benches/blocks` for the blocks, `benches/model` for the model's block runs, `benches/logic` for the control logic and `benches/curves` for the datasheet curves |
+| `benches/` | channel testbenches (plain ngspice decks), the noise ranking script, `benches/blocks` for the blocks, `benches/leaves` for each drawn leaf's own row, `benches/model` for the model's block runs, `benches/logic` for the control logic and `benches/curves` for the datasheet curves |
 | `trim/` | the production trim, run by signoff as the `trim` bench |
 | `tests/` | unit tests of the trim, the noise ranking and the model extraction, with their inputs in `tests/cases` and planted faults in `tests/faults` |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
-| `scripts/` | netlist generators, the block bench runners, the layout picture and the datasheet curves |
+| `scripts/` | netlist generators, the renamed schematic copies, the block bench runners, the layout picture and the datasheet curves |
 | `doc/` | datasheet, design review, design failures, crossing records, the layout picture and the curves |
