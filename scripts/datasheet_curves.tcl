@@ -204,7 +204,7 @@ foreach row $offsets {
 close $file
 
 draw gain_frequency {
-set title 'Closed-loop gain, tt, extracted core'
+set title 'Closed-loop gain, tt, extracted leaves'
 set logscale x
 set format x '10^{%L}'
 set xrange [0.01:1e6]
@@ -220,7 +220,7 @@ plot 'gain_1hz_word3.txt' using 1:2 skip 1 with lines lw 1.5 lc 1 title '53.6 dB
 }
 
 draw noise_density {
-set title 'Input-referred noise at 35.5 dB, 0.1 Hz corner, tt, extracted core'
+set title 'Input-referred noise at 35.5 dB, 0.1 Hz corner, tt, extracted leaves'
 set logscale xy
 set format x '10^{%L}'
 set xrange [0.1:1e4]
@@ -234,7 +234,7 @@ plot 'noise_density.txt' using 1:4 skip 1 with lines lw 2 lc 7 title 'total', \
 
 draw dc_step [string map [list @up_low [expr {$prior_up - 0.06}] @up_high [expr {$prior_up + 0.06}] \
                               @down_low [expr {$prior_down - 0.06}] @down_high [expr {$prior_down + 0.06}]] {
-set title 'Output after a 300 mV electrode step at 5 ms, 35.5 dB, tt, extracted core'
+set title 'Output after a 300 mV electrode step at 5 ms, 35.5 dB, tt, extracted leaves'
 set xrange [0:150]
 set offsets 0, 0, 0.02, 0.02
 set xlabel 'Time (ms)'
