@@ -41,13 +41,26 @@ The block diagram is shown below::
            │          biavel_ctrl (clk, rst_n, register writes, fuse word)
     ibias ─► cascode bias mirror ─► tails, folded cascode, second stage, DAC
 
-The core (DDA, pseudo-resistors, their gate drive, transmission gate and
-MIM) is drawn in Magic and every channel figure below is simulated with
-the core from its extracted layout. The bias, ladder, trim DAC and decode
-are simulated from their schematics with estimated wire loads. The drawn
-core is shown below.
+All five leaves of the channel are drawn in Magic, and every channel figure
+below is simulated from their extracted layouts, with capacitance only.
+The wires between the leaves keep estimates of 20 to 30 fF each until the
+channel is assembled as one macro (section 9). The drawn core is shown
+below. A metal 5 sheet on vref covers the MIM array, the vpn spine and its
+branches, the transmission gate, the pseudo-resistors and pair A, and fs
+and fsb leave at the right edge, 78 um or more from any Vpn conductor.
 
 .. image:: biavel_core_layout.png
+
+The bias block, the ladder, the trim DAC and the decode are shown below in
+that order. Each is signed off on its own as well (section 4.1).
+
+.. image:: biavel_bias_layout.png
+
+.. image:: biavel_ladder_layout.png
+
+.. image:: biavel_trimdac_layout.png
+
+.. image:: biavel_decode_layout.png
 
 2. Pins
 -------
@@ -103,7 +116,7 @@ Levels are those at which the channel is specified.
      - bias current into the pin, excluded from the power figure
    * - out
      - out
-     - 3.8 mV
+     - 3.7 mV
      - 1.788 V
      - single-ended output around vref, for 5 pF of ADC sampling load;
        the levels are the saturated swing at tt (section 4.2)
@@ -211,12 +224,13 @@ model and the body tied to vref through the reference electrode.
 4.1 Sign-off figures
 ~~~~~~~~~~~~~~~~~~~~
 
-Every locked row of the sign-off is listed below with its limit, its worst
+Every row of the sign-off is listed below with its limit, its worst
 figure and the corner or sample where that figure falls. The Source column
-says whether a figure comes from the transistors with the core extracted
+says whether a figure comes from the transistors with every leaf extracted
 ("extracted"), from the real-number model against those transistors
 ("model"), or from the control logic's RTL and its routed netlist ("RTL"
-and "routed"). The runs are named in section 4.4.
+and "routed"). Rows marked as project rows are the project's own. The runs
+are named in section 4.4.
 
 .. list-table::
    :header-rows: 1
@@ -230,122 +244,128 @@ and "routed"). The runs are named in section 4.4.
      - Run
    * - Gain error at 40 Hz, 35.5 dB
      - ±0.5 dB
-     - +0.166 dB
-     - ss_cold (tt +0.038, ff_hot −0.082)
+     - −0.141 dB
+     - ff_hot (tt −0.002, ss_cold +0.135)
      - extracted
      - biavel, gain
    * - Gain error at 40 Hz, 41.5 dB
      - ±0.5 dB
-     - +0.146 dB
-     - ss_cold (tt +0.021, ff_hot −0.103)
+     - −0.159 dB
+     - ff_hot (tt −0.022, ss_cold +0.115)
      - extracted
      - biavel, gain
    * - Gain error at 40 Hz, 47.6 dB
      - ±0.5 dB
-     - +0.141 dB
-     - ss_cold (tt +0.015, ff_hot −0.111)
+     - −0.165 dB
+     - ff_hot (tt −0.030, ss_cold +0.111)
      - extracted
      - biavel, gain
    * - Gain error at 40 Hz, 53.6 dB
      - ±0.5 dB
-     - +0.154 dB
-     - ss_cold (tt +0.028, ff_hot −0.098)
+     - −0.160 dB
+     - ff_hot (tt −0.014, ss_cold +0.124)
+     - extracted
+     - biavel, gain
+   * - Gain error at 40 Hz, every word, 10 seeds (project rows)
+     - ±0.5 dB
+     - −0.084 dB
+     - 41.5 dB, tt, seed 9
      - extracted
      - biavel, gain
    * - Upper −3 dB corner, 47.6 dB
      - ≥ 1000 Hz
-     - 4965 Hz
-     - ss_cold (tt 5222, ff_hot 5347)
+     - 5307 Hz
+     - ss_cold (tt 5628, ff_hot 5810)
      - extracted
      - biavel, gain
    * - Offset after trim, 27 C, 30 seeds
      - ±120 uV
-     - −39.6 uV
-     - tt, seed 5
+     - +60.0 uV
+     - tt, seed 14
      - extracted
      - biavel, trim
    * - Offset at 0 C and 70 C, code from 27 C, 30 seeds
      - ±500 uV
-     - −99.4 uV
-     - 70 C, seed 5 (0 C: +75.8 uV)
+     - +155.7 uV
+     - 70 C, seed 13 (0 C: +97.0 uV)
      - extracted
      - biavel, trim
    * - Offset before trim, sigma of 30 seeds
      - reported
-     - 352 uV
+     - 486 uV
      - tt
      - extracted
      - biavel, trim
    * - Output shift 100 ms after a +300 mV step, 10 seeds
      - ±60 mV
-     - +2.76 mV
-     - ff_hot, seed 2 (tt +2.31, ss_cold +2.21)
+     - +1.07 mV
+     - ff_hot, seed 2 (tt +0.89, ss_cold +0.98)
      - extracted
      - biavel, step
    * - Output shift 100 ms after a −300 mV step, 10 seeds
      - ±60 mV
-     - +2.75 mV
-     - tt, seed 5 (ss_cold +2.59, ff_hot +2.36)
+     - +1.19 mV
+     - ss_cold, seed 9 (tt +1.17, ff_hot −1.14)
      - extracted
      - biavel, step
    * - Input-referred noise, 1 Hz to 1 kHz, 0.1 Hz corner
      - ≤ 8 uVrms
-     - 7.13 uVrms
-     - ff_hot (tt 6.29, ss_cold 5.68)
+     - 7.24 uVrms
+     - ff_hot (tt 6.37, ss_cold 5.73)
      - extracted
      - biavel, noise
    * - Noise, stretch goal
      - ≤ 6 uVrms
-     - 7.13 uVrms, missed
-     - ff_hot; tt 6.29 also over
+     - 7.24 uVrms, missed
+     - ff_hot; tt 6.37 also over
      - extracted
      - biavel, noise
    * - Lowest high-pass corner, stretch goal
      - ≤ 0.01 Hz
-     - 0.00058 Hz
+     - 0.00059 Hz
      - tt
      - extracted
      - biavel, hpcorner
    * - Lowest high-pass corner, every corner (project row)
      - ≤ 0.1 Hz
-     - 0.066 Hz
-     - ff_hot (tt 0.00058, ss_cold 0.000049)
+     - 0.069 Hz
+     - ff_hot (tt 0.00059, ss_cold 0.000050)
      - extracted
      - biavel, hpcorner
    * - Loop phase margin, 35.5 dB, 5 pF
      - ≥ 55 deg
-     - 78.3 deg
-     - ss_cold (tt 79.1, ff_hot 79.9)
+     - 75.6 deg
+     - ss_cold (tt 76.3, ff_hot 77.3)
      - extracted
      - biavel, loop
    * - Supply power, bias current excluded
      - ≤ 27 uW
-     - 23.23 uW
+     - 23.19 uW
      - tt
      - extracted
      - biavel, power
    * - Output against vref after a supply ramp
      - ±60 mV
-     - −3.18 mV
-     - ff_hot (tt −0.71, ss_cold +0.52)
+     - −4.60 mV
+     - ff_hot (tt −2.19, ss_cold −0.87)
      - extracted
      - biavel, startup
    * - Transient gain error on ±300 mV, every word, typical
      - ±0.5 dB
-     - +0.051 dB
+     - −0.065 dB
      - tt
      - extracted
      - biavel, function
    * - Transient gain error on ±300 mV, every word, corners
      - ±0.5 dB
-     - +0.181 dB
-     - ss_cold (ff_hot −0.138)
+     - −0.196 dB
+     - ff_hot (ss_cold +0.150)
      - extracted
      - biavel, function
    * - Model against transistors, offset at 64 codes
      - ≤ 50 uV
-     - 2.37 uV
-     - ff_hot (tt 2.01, ss_cold 1.74)
+     - 2.54 uV
+     - ff_hot (tt 2.39, ss_cold 2.10)
      - model
      - biavel, model
    * - Failed checks of the control testbench
@@ -386,28 +406,63 @@ and "routed"). The runs are named in section 4.4.
      - biavel, flow
    * - Phase margin, core as drawn
      - ≥ 55 deg
-     - 78.3 deg
-     - ss_cold
+     - 77.2 deg
+     - ss_cold (tt 78.0, ff_hot 78.9)
      - extracted
      - biavel_core, loop
    * - Gain error, four words, core as drawn
      - ±0.5 dB
-     - +0.166 dB
-     - ss_cold, 35.5 dB
+     - −0.170 dB
+     - ff_hot, 47.6 dB (ss_cold +0.136)
      - extracted
      - biavel_core, gain
    * - Noise, core as drawn
      - ≤ 8 uVrms
-     - 7.13 uVrms
+     - 7.24 uVrms
      - ff_hot
      - extracted
      - biavel_core, noise
-   * - DRC errors and LVS of the drawn core
+   * - Bias output currents against the schematic (project row)
+     - ≤ 5%
+     - 0.83%
+     - ss_cold, ip1 (tt 0.47, ff_hot 0.13)
+     - extracted
+     - biavel_bias, bias_currents
+   * - Ladder tap ratios against the schematic (project row)
+     - ≤ 0.05 dB
+     - 0.0106 dB
+     - ff_hot (tt 0.0093, ss_cold 0.0083)
+     - extracted with resistance
+     - biavel_ladder, ladder_ratios
+   * - Trim span from mid-scale to code 63 (project row)
+     - ≥ +3 mV
+     - +3.49 mV
+     - ss_cold (tt +3.88, ff_hot +4.46)
+     - extracted DAC
+     - biavel_trimdac, span
+   * - Trim span from mid-scale to code 0 (project row)
+     - ≤ −3 mV
+     - −3.60 mV
+     - ss_cold (tt −4.00, ff_hot −4.61)
+     - extracted DAC
+     - biavel_trimdac, span
+   * - Decode outputs off their level, four words (project row)
+     - 0
+     - 0
+     - every corner
+     - extracted
+     - biavel_decode, decode_pins
+   * - DRC errors and LVS of every drawn leaf
      - 0, match
-     - 0, match (75 devices, 15 ports)
+     - 0, match
+     - core 75 devices, bias 44, ladder 645, trim DAC 232, decode 74
      - layout
-     - layout
-     - biavel_core, drc and lvs
+     - each leaf, drc and lvs
+
+The bias, ladder, trim DAC and decode rows run on that leaf alone, with the
+rest of the channel, where a bench needs it, from its schematic. The trim
+span divides the output shift at the 35.5 dB word by the 40 Hz gain
+measured in the same run.
 
 4.2 Further figures
 ~~~~~~~~~~~~~~~~~~~
@@ -422,41 +477,56 @@ The figures below carry no limit. They come from the same runs.
      - Value
      - Where
    * - Model gain against transistors, 40 Hz, every word
-     - within 0.022 dB
-     - 53.6 dB, ff_hot (53.524 against 53.502 dB)
+     - within 0.015 dB
+     - 53.6 dB, ff_hot (53.455 against 53.440 dB)
    * - Model upper corner against transistors, every word
-     - −2.0% to +0.7%
-     - 35.5 dB at ss_cold (23.97 against 24.47 kHz)
+     - −4.8% to +0.6%
+     - 35.5 dB at ss_cold (26.69 against 28.05 kHz)
    * - Model high-pass corner against transistors, vb for 1 Hz
      - within 0.03%
-     - tt (1.0016 against 1.0014 Hz)
+     - tt (0.9992 against 0.9989 Hz)
    * - Offset in Icarus against Verilator, 64 codes
      - 0 uV
      - every corner
-   * - Trim step and span, no mismatch
-     - 81.1 uV; −2647 to +2463 uV
-     - tt
+   * - Trim step, no mismatch
+     - 125.1, 112.5, 144.0 uV
+     - tt, ss_cold, ff_hot (span over 63 steps)
    * - Open-loop gain A0
-     - 104.9, 105.4, 105.6 dB
+     - 104.8, 105.4, 105.2 dB
      - tt, ss_cold, ff_hot
    * - Loop crossover, 35.5 dB
-     - 19.9, 18.9, 20.5 kHz
+     - 21.2, 19.8, 22.0 kHz
      - tt, ss_cold, ff_hot
    * - Upper −3 dB corner at 35.5, 41.5, 47.6, 53.6 dB
-     - 25.2, 11.1, 5.22, 2.55 kHz
+     - 29.1, 12.2, 5.63, 2.73 kHz
      - tt
    * - Whole resistance at Vpn, 0.1 Hz corner
-     - 1.31e11, 1.19e11, 1.43e11 ohm
+     - 1.34e11, 1.23e11, 1.48e11 ohm
+     - tt, ss_cold, ff_hot
+   * - Whole capacitance at Vpn
+     - 11.84, 12.98, 10.79 pF
      - tt, ss_cold, ff_hot
    * - Noise parts at tt: .noise and the pseudo-resistors' 4kTR
-     - 3.16 and 5.43 uVrms
+     - 3.14 and 5.53 uVrms
      - tt
    * - Passband loss at Vpn (elec - Vpn over the source, 40 Hz)
-     - −1.34, −1.18, −1.56 dB
+     - −1.38, −1.21, −1.61 dB
      - tt, ss_cold, ff_hot
    * - Output swing at 53.6 dB, trim at either end
-     - 3.8 mV to 1.788 V
+     - 3.7 mV to 1.788 V
      - tt
+   * - Extracted wire capacitance, vpn to vref
+     - 127 fF, of which about 12 fF is the MIM top-plate straps that Magic counts over the plates
+     - core as drawn
+   * - Extracted wire capacitance, fs and fsb to vpn
+     - 0.084 and 0.037 fF
+     - core as drawn
+   * - Extracted wire capacitance, vdd to vpn
+     - none
+     - core as drawn
+   * - Leaf areas, core, bias, ladder, trim DAC, decode
+     - 108834, 20602, 60046, 31768, 1314 um2
+     - layout
    * - Routed control block
      - 89 cells after synthesis (930 um2), a 70 um square die
      - one run
@@ -480,38 +550,46 @@ below, from the gain and noise benches and the model bench.
    * - 1 Hz
      - 0.437 V
      - 0.536 V
-     - 0.267 V
+     - 0.266 V
    * - 0.1 Hz
-     - 0.396 V
+     - 0.395 V
      - 0.511 V
-     - 0.159 V
+     - 0.156 V
    * - e-fold of R near 1 Hz
      - 18.3 mV
      - 11.8 mV
-     - 36.4 mV
+     - 36.6 mV
 
 4.4 Runs
 ~~~~~~~~
 
-Every figure in this section comes from one CI run of commit c680121 on
-2026-12-25, on a clean clone with an empty HOME (``.ci/run``, 14 min 20 s
-on 8 cores, "78 passed, 0 failed"). Run "biavel" is
-``signoff run signoff/biavel.toml``, which ended SIGNOFF OPEN with only the
-missed Miller-capacitor fault open (section 9). Run "biavel_core" is
-``signoff run signoff/biavel_core.toml``, which ended SIGNOFF PASS. In
-both runs the core is simulated from its Magic extraction, with
-capacitance only. The sampled rows give the worst of their seeds. Of the
-planted faults, the exchanged gain words are caught by the 41.5 dB gain
-row, the trim bit 3 decoded from the trim4 pin by the model row (650 uV
-at tt), the settle hold one cycle short by the control testbench, and the
-exchanged pair A drains by LVS.
+Every figure in this section comes from one CI run of commit e1f1614 on
+2026-12-25, on a clean clone with an empty HOME (``.ci/run``, 27 min 0 s
+on 8 cores, "82 passed, 0 failed"). Each run below is
+``signoff run signoff/NAME.toml`` of that CI run, and each ended SIGNOFF
+PASS: "biavel" (the channel, every leaf from its Magic extraction), and
+"biavel_core", "biavel_bias", "biavel_ladder", "biavel_trimdac" and
+"biavel_decode", each leaf on its own. The extractions hold capacitance
+only, except the ladder's own run, which extracts wire resistance too.
+The sampled rows give the worst of their seeds. The pre-trim sigma of
+486 uV is drawn from other random numbers than the 352 uV of earlier runs,
+because the extracted periphery changes the count and order of the
+devices that each seed's draws fall on.
+
+Every planted fault was caught. The Miller capacitor wired to vss in the
+core's layout script and schematic took the phase margin to −74.5 deg at
+ss_cold. The exchanged gain words, planted in the decode's layout script
+and schematic, read +6.21 dB on the 41.5 dB row at ss_cold. Trim bit 3
+decoded from the trim4 pin parted the model from the channel by 1113 uV
+at ff_hot. The settle hold one cycle short failed 26 checks of the control
+testbench, and the exchanged pair A drains failed the core's LVS.
 
 5. Typical curves
 -----------------
 
 The curves below are drawn by ``scripts/datasheet_curves.tcl`` (``make
-curves``) at tt with the core extracted, from a model bench run of its own
-at tt. They were made at commit c680121.
+curves``) at tt with every leaf extracted, from a model bench run of its
+own at tt. They were made at commit a3c4d9b.
 
 The gain against frequency at the four words, with vb set for a 1 Hz
 corner, and at 35.5 dB with vb set for a 0.1 Hz corner, is shown below.
@@ -551,9 +629,9 @@ gain measured in the same run at the chosen code.
 
 ``trim/biavel_trim.py`` carries out this procedure on ngspice operating
 points for each mismatch sample, as the ``trim`` bench of the sign-off,
-and drives the channel's trim pins directly. One trim step is about 81 uV
-at the electrode, and the trim spans -2.65 mV to +2.46 mV at tt without
-mismatch (section 4.2).
+and drives the channel's trim pins directly. One trim step is about 125 uV
+at the electrode at tt and 112 uV at ss_cold, where it is smallest, and
+the trim spans -4.00 mV to +3.88 mV at tt without mismatch (section 4.1).
 
 7. Control registers and timing
 -------------------------------
@@ -726,20 +804,26 @@ The model's agreement with the transistors is given in sections 4.1 and
 4.2. It does not model noise, mismatch, slew limits, the finite open-loop
 gain, the electrode's impedance or the input range: an elec outside 0.35
 to 0.95 V is not flagged. The offset of one die differs from the model's
-by its own mismatch, about 352 uV sigma before trim. One pole stands
+by its own mismatch, about 486 uV sigma before trim. One pole stands
 for the closed loop, so the model's phase above a few kHz and any peaking
 are not those of the transistors.
 
 9. Open items
 -------------
 
-The items below stand in ``signoff/pending`` at this release. None of them
-is a specification row.
+The items below stand in ``signoff/pending`` at commit e1f1614, and no
+release is cut while they do. None of them is a binding row of the
+specification.
 
-- The planted Miller-capacitor fault patches the core's schematic, which
-  no bench simulates since the core is drawn, so phase margin stays met
-  and the fault is listed as missed. The drawn Miller capacitor is wired
-  by the layout script, whose planted fault LVS catches.
+- The five leaves are drawn and signed off one by one, but not yet
+  assembled into one macro with its shield, rings, pins and LEF, so the
+  wires between the leaves are estimates and no LEF yet keeps an SoC
+  route off the channel.
+- The integration figures (input current and capacitance, supply and vref
+  rejection, linear range, switched sampling load, the trim span on the
+  whole channel), the model's fidelity rows, the control block's reset
+  synchroniser, the fast restore and lead-off modes, the reference driver
+  and the eight-channel tile are not built yet.
 - The core's open-loop unity-gain frequency in its block testbench reads
   0.54 to 0.58 MHz at two fast crossings, under the plan's 0.6 MHz budget.
   The channel's phase margin and upper corner are met there.

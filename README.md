@@ -63,15 +63,16 @@ The ports of `biavel_chan` are listed below in their netlist order.
 
 The datasheet, `doc/datasheet.rst`, lists every sign-off row with its
 limit, its worst figure and corner, whether it comes from the extracted
-core, the real-number model or the routed control logic, and the run that
-made it. Its figures come from one CI run of commit c680121 on a clean
-clone with an empty HOME, which ended "78 passed, 0 failed" in 14 min 20 s
-on 8 cores. In that run every specification row is met with the core
-simulated from its extracted layout. `signoff run signoff/biavel.toml`
-ended SIGNOFF OPEN, because the planted Miller-capacitor fault no longer
-reaches a bench and stays listed as missed in `signoff/pending`, and
-`signoff run signoff/biavel_core.toml` ended SIGNOFF PASS. The stretch goal
-of 6 uVrms of noise is missed at tt (6.29 uVrms) and ff_hot (7.13 uVrms).
+leaves, the real-number model or the routed control logic, and the run
+that made it. Its figures come from one CI run of commit e1f1614 on a
+clean clone with an empty HOME, which ended "82 passed, 0 failed" in
+27 min 0 s on 8 cores. In that run every specification row is met with
+all five leaves simulated from their extracted layouts, every planted
+fault is caught, and `signoff run` ended SIGNOFF PASS on the channel's
+configuration and on each leaf's. The stretch goal of 6 uVrms of noise is
+missed at tt (6.37 uVrms) and ff_hot (7.24 uVrms). The leaves are not yet
+assembled into one macro; that and the later parts of the plan stand in
+`signoff/pending`.
 
 ## 4. Use
 
