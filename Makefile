@@ -14,7 +14,7 @@ all: build
 
 # ------------------------------------------------------------------------
 # generated netlists, rebuilt for sign-off to compare with the committed
-# ones, and the drawn core's GDS
+# ones, every leaf's GDS and the renamed schematic copies
 # ------------------------------------------------------------------------
 GENERATED := biavel_ladder biavel_trimdac
 LEAVES    := biavel_core biavel_bias biavel_ladder biavel_trimdac biavel_decode
@@ -92,7 +92,7 @@ model-params: build
 # ------------------------------------------------------------------------
 layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rows.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< \
