@@ -376,9 +376,11 @@ below. Those marked open are listed in ``signoff/pending``.
        without mismatch.
      - systematic offset and gain spread
      - Mirror halves of two fingers each in two rows, dummy a2 a1 b1 b2
-       dummy over dummy b2 b1 a1 a2 dummy. Tails in two rows of ten
-       fingers, ABBAABBAAB over BAABBAABBA, with their top devices split
-       cross-wise at the row ends and a dummy at each end.
+       dummy over dummy b2 b1 a1 a2 dummy. The plan's single diffusion
+       a1 b1 b2 a2 cannot be drawn, because b2 and a2 share no node for
+       their common strip. Tails in two rows of ten fingers, ABBAABBAAB
+       over BAABBAABBA, with their top devices split cross-wise at the row
+       ends and a dummy at each end.
      - gain_mismatch_35p5 to gain_mismatch_53p6 over 10 seeds at tt.
    * - R21
      - The model's one row judges only the DAC steps: exchanged gain words
