@@ -525,3 +525,50 @@ below, and every one of them is open until its part is built.
      - the system misses the noise limit
      - A driver share of at most 3 uVrms at ff_hot.
      - open: the driver noise row.
+
+11. Reading of the drawn periphery
+----------------------------------
+
+Each drawn leaf's picture was read as a layout reviewer would, against the
+matching that the plan asks of it. The departures that remain are listed
+in the table below. None of them moves a row of the CI run of e1f1614.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Finding
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - In the bias block the ip2 and pgate unit sinks and the DAC's
+       reference stack sit in separate diffusions, not interdigitated in
+       one with a dummy at each end.
+     - systematic bias error, small
+     - None yet: one chain cannot be drawn with whole 4 um fingers, and
+       2 um fingers carry about 8% less current than 4 um ones at the
+       operating point. Each diffusion has a dummy at both ends.
+     - bias_currents (0.83% at ss_cold); the gain and offset rows over
+       their seeds.
+   * - P2
+     - The ladder's tap switches sit at the ends of the tap tracks, 60 to
+       140 um from the tap heads, not beside them.
+     - capacitance on the taps, 43 to 88 fF
+     - None: no current flows in those wires, so they add no ratio error.
+     - ladder_ratios; the upper corner row.
+   * - P3
+     - The ladder's short sections lie in one row, so a second-order
+       gradient across the rows is not cancelled.
+     - ratio error under a curved gradient
+     - None yet; the sections are mirrored about the array's centre in
+       both directions, which cancels linear gradients.
+     - ladder_ratios without mismatch; gain_mismatch_35p5 to
+       gain_mismatch_53p6 over 10 seeds.
+   * - P4
+     - In the trim DAC, bit 0 and the balance unit each sit half a column
+       off the array's centre.
+     - a step error of bit 0, small
+     - None: a single unit cannot share the centre.
+     - trimdac_span_high and trimdac_span_low; offset_27c over 30 seeds.
