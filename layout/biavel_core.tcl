@@ -164,7 +164,7 @@ at 0 0
 set plate_cover(cap)  +3
 set plate_cover(comp) -3
 foreach key {cap comp} {
-    lassign $size($key) model w l fingers
+    lassign $size($key) model w l
     load biavel_core_$key -silent
     at 0 0
     sky130::sky130_fd_pr__${model}_draw [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
@@ -175,7 +175,7 @@ foreach key {cap comp} {
 }
 lassign $size(null) model null_w null_l
 set plate_half  [expr {[lindex $size(cap) 2] / 2.0}]
-set strip_width [expr {max(0.32, ([lindex $size(cap) 1] - 0.4) * 0.03)}]
+set strip_width [expr {max(0.32, ([lindex $size(cap) 1] - 0.4) * abs($plate_cover(cap)) / 100.0)}]
 set strip_edge  [expr {$plate_half - 0.2}]
 
 # Every unit is flipped so that its bottom-plate contact faces outwards and
@@ -473,8 +473,6 @@ set mim_left  [expr {$null_x - 3.0}]
 set mim_right [expr {$array_right + 1.0}]
 tap_ring p $mim_left $bus_y $mim_right $mim_top
 
-set vpn_ys   [lmap point $reaches(vpn) {lindex $point 0}]
-set vpn_top  [tcl::mathfunc::max {*}$vpn_ys]
 set tap_top  [expr {$vpn_top + 2.0}]
 tap_ring p [expr {[spine_x vpn] - 1.0}] $bus_y [expr {[spine_x vpn] + 1.0}] $tap_top
 

@@ -259,9 +259,8 @@ foreach net [lsort [array names terminals]] {
 }
 
 # supply pins on metal 2 over the middle of each ring's metal 1
-set middle_x [expr {($left_x + $right_x) / 2.0 + 0.3}]
+set pin_x [expr {($left_x + $right_x) / 2.0 + 0.3}]
 foreach {net y} [list vss $vss_y vdd $vdd_y] {
-    set pin_x $middle_x
     via1 $pin_x $y
     rect m2 [expr {$pin_x - 0.3}] [expr {$y - 0.3}] [expr {$pin_x + 0.3}] [expr {$y + 0.3}]
     label $net c m2
