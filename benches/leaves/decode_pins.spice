@@ -2,15 +2,21 @@ biavel decode pins: every gain word and trim bit at its output pin
 * ------------------------------------------------------------------------
 * decode_pins.spice   decode outputs of the drawn block
 * ------------------------------------------------------------------------
-* Four words drive the inputs. Together they select each gain word once,
-* set fs both ways, and hold each trim bit high and low against its
-* neighbours, so a missing, exchanged or inverted output miscounts.
+* Seven words drive the inputs. Every input column below differs from
+* every other column and from its complement, so an output taken from a
+* wrong pin, or from the wrong side of an inverter, miscounts in some word.
+* The first six trim words come in complementary pairs; the seventh parts
+* trim5 from trim2 and trim4 from trim3, whose columns the pairs leave
+* complementary.
 *
 *   word   gain1 gain0  fs   trim5..0
 *   0        0     0     0   101010
 *   1        0     1     1   010101
-*   2        1     0     0   000000
-*   3        1     1     1   111111
+*   2        1     0     0   001100
+*   3        1     1     1   110011
+*   4        0     1     0   110000
+*   5        1     1     0   001111
+*   6        0     0     0   000000
 
 * ---------------------------------------------------------------- supply
 vsupply  vdd  0  {vdd}
@@ -65,7 +71,7 @@ ct0b   t0b   0  2f
 
 .control
 set wrong = 0
-foreach word 0 1 2 3
+foreach word 0 1 2 3 4 5 6
   * input levels of this word, gain1 gain0 fs trim5 .. trim0
   if $word = 0
     set inputs = ( 0 0 0 1 0 1 0 1 0 )
@@ -74,10 +80,19 @@ foreach word 0 1 2 3
     set inputs = ( 0 1 1 0 1 0 1 0 1 )
   end
   if $word = 2
-    set inputs = ( 1 0 0 0 0 0 0 0 0 )
+    set inputs = ( 1 0 0 0 0 1 1 0 0 )
   end
   if $word = 3
-    set inputs = ( 1 1 1 1 1 1 1 1 1 )
+    set inputs = ( 1 1 1 1 1 0 0 1 1 )
+  end
+  if $word = 4
+    set inputs = ( 0 1 0 1 1 0 0 0 0 )
+  end
+  if $word = 5
+    set inputs = ( 1 1 0 0 0 1 1 1 1 )
+  end
+  if $word = 6
+    set inputs = ( 0 0 0 0 0 0 0 0 0 )
   end
   set index = 1
   foreach source vgain1 vgain0 vfs vtrim5 vtrim4 vtrim3 vtrim2 vtrim1 vtrim0
