@@ -370,6 +370,11 @@ foreach side {a b} {
 }
 
 # switch gates east to the decode's edge; the balance pair's gates tie off
+# Each gate track hops onto metal 3 just past its last finger. The long
+# metal 2 run to the edge then joins the gates only once metal 3 is etched,
+# which keeps a lone minimum gate under the kit's antenna ratio.
+set hop_offset 0.8
+set hop_length 2.0
 foreach gate $gate_nets {
     set y [expr {$switch_y0 + $gate_base - [lsearch $gate_nets $gate] * $track_pitch}]
     set xs $gate_reach($gate)
@@ -380,7 +385,13 @@ foreach gate $gate_nets {
         hwire m2 $outer_x0 [tcl::mathfunc::max {*}$xs] $y
         via1 $outer_x0 $y
     } else {
-        hwire m2 [tcl::mathfunc::min {*}$xs] [expr {$edge_x1 - 0.19}] $y
+        set hop_x0 [expr {[tcl::mathfunc::max {*}$xs] + $hop_offset}]
+        set hop_x1 [expr {$hop_x0 + $hop_length}]
+        hwire m2 [tcl::mathfunc::min {*}$xs] $hop_x0 $y
+        via2 $hop_x0 $y
+        hwire m3 $hop_x0 $hop_x1 $y 0.15
+        via2 $hop_x1 $y
+        hwire m2 $hop_x1 [expr {$edge_x1 - 0.19}] $y
         pin $gate m2 [expr {$edge_x1 - 0.6}] [expr {$y - 0.19}] $edge_x1 [expr {$y + 0.19}]
     }
 }
