@@ -8,15 +8,14 @@
 # finger sizes
 # ------------------------------------------------------------------------
 # Fingers keep every W/L of the schematic. Devices wider than 16 um are
-# split so that no point lies more than 15 um from a tap. The 4/8 sinks
-# stay whole, because two 2 um fingers carry about 8 % less than one 4 um
-# finger against the same 16/16 reference. Each 8/8 source is two 4/8
+# split so that no point lies more than 15 um from a tap. Every nmos sink
+# is built from the reference's 16/16 finger, since narrower or shorter
+# fingers carry up to 12 % less against it. Each 8/8 source is two 4/8
 # fingers, so the three sources share vdd strips on one diffusion.
 #   key              model          w      l
 set sizes {
     quiet            nfet_01v8      16     16
     cascode          nfet_01v8      16     2
-    unit             nfet_01v8      4      8
     dac_cascode      nfet_01v8      3.6    2
     narrow_sink      nfet_01v8      0.8    8
     diode            nfet_01v8      1      8
@@ -32,7 +31,7 @@ foreach {key model w l} $sizes {
 # channel spines, west to east
 # ------------------------------------------------------------------------
 set spines {
-    ibias vss vdd ncascode pcascode pgate ip2_drain pgate_drain
+    ibias vss vdd ncascode pcascode pgate ip2_drain pgate_drain idac_10
     ip1 ip2 in1 in2 idac
 }
 set north_ports {ip1 ip2 in1 in2}
@@ -97,16 +96,27 @@ load biavel_bias
 at 0 0
 
 # ------------------------------------------------------------------------
-# unit row: DAC reference and unit sinks, on the trim DAC's side
+# dac rows: the DAC reference stack, on the trim DAC's side
 # ------------------------------------------------------------------------
-# The idac stack runs idac_9 at vss to idac_1 at the drain. Unit sinks
-# ip2 and pgate share a vss strip between them.
+# Twenty quiet units in series, folded at idac_10 into two diffusions of
+# ten, since one would be wider than the block.
+bias_row dac_low psub vss inside [list \
+    [dummied quiet       {vss - - - - - - - - - idac_10}  ibias] \
+]
+
+bias_row dac_high psub vss inside [list \
+    [dummied quiet       {idac_10 - - - - - - - - - idac_drain}  ibias] \
+    [list dac_cascode    {idac_drain idac}                       ncascode] \
+]
+
+# ------------------------------------------------------------------------
+# unit row: ip2 and pgate sinks and the cascode bias diodes
+# ------------------------------------------------------------------------
+# The two sinks fold about a shared vss strip, beside the reference row.
 bias_row unit_row psub vss below [list \
-    [dummied unit        {vss - - - - - - - - idac_drain}  ibias] \
-    [list dac_cascode    {idac_drain idac}                 ncascode] \
-    [dummied unit        {ip2_drain vss pgate_drain}       ibias] \
-    [dummied narrow_sink {vss pcascode}                    ibias] \
-    [dummied diode       {ncascode - - - - vss}            ncascode] \
+    [dummied quiet       {ip2_drain - vss - pgate_drain}  ibias] \
+    [dummied narrow_sink {vss pcascode}                   ibias] \
+    [dummied diode       {ncascode - - - - vss}           ncascode] \
 ]
 
 # ------------------------------------------------------------------------
@@ -151,10 +161,11 @@ set edge_top    [expr {$outer_top + 0.265}]
 set edge_bottom [expr {$outer_bottom - 0.265}]
 
 # West pins run on metal 2 through the row gaps, clear of every track.
-lassign $row_box(unit_row)      - unit_bottom - unit_top
+lassign $row_box(dac_low)       - dac_bottom
+lassign $row_box(unit_row)      - - - unit_top
 lassign $row_box(quiet_row)     - quiet_bottom
 lassign $row_box(pmos_row)      - - - pmos_top
-set west_y(vss)   [expr {($outer_bottom + $unit_bottom) / 2.0}]
+set west_y(vss)   [expr {($outer_bottom + $dac_bottom) / 2.0}]
 set west_y(ibias) [expr {($unit_top + $quiet_bottom) / 2.0}]
 set west_y(vdd)   [expr {($pmos_top + $outer_top) / 2.0}]
 foreach net $west_ports {

@@ -12,7 +12,7 @@
 * The tail current's flicker reaches Vpn through pair A's gate capacitance,
 * so the reference and the ip1 sink are quiet units of large area.
 
-xreference_a1       reference_a      ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29   $ quiet unit: two 16/16 in series, W/L of the 4/8 unit, 16 times its area
+xreference_a1       reference_a      ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29   $ quiet unit: two 16/16 in series, half of ibias a stack
 xreference_a2       reference_drain  ibias     reference_a      vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
 xreference_b1       reference_b      ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29   $ same as reference A
 xreference_b2       reference_drain  ibias     reference_b      vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
@@ -41,28 +41,42 @@ xip1_2              ip1_2            ibias     ip1_1            vss  sky130_fd_p
 xip1_3              ip1_3            ibias     ip1_2            vss  sky130_fd_pr__nfet_01v8  l=16 w=32   ad=4.64   as=4.64   pd=32.58   ps=32.58
 xip1_4              ip1_drain        ibias     ip1_3            vss  sky130_fd_pr__nfet_01v8  l=16 w=32   ad=4.64   as=4.64   pd=32.58   ps=32.58
 xip1_cascode        ip1              ncascode  ip1_drain        vss  sky130_fd_pr__nfet_01v8  l=2  w=32   ad=4.64   as=9.28   pd=32.58   ps=65.16   $ half the reference cascode
-xip2                ip2_drain        ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=0.58   as=0.58   pd=4.29    ps=4.29    $ unit sink, 0.5 uA
+xip2_1              ip2_1            ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29   $ two quiet units in series, as one reference stack: ibias/2, 0.5 uA
+xip2_2              ip2_drain        ibias     ip2_1            vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
 xip2_cascode        ip2              ncascode  ip2_drain        vss  sky130_fd_pr__nfet_01v8  l=2  w=32   ad=4.64   as=9.28   pd=32.58   ps=65.16   $ half the reference cascode
 
 * ---------------------------------------------------------------- dac reference sink
-* Nine unit devices in series give about an eighteenth of ibias (50 nA at
-* tt). The DAC divides it among its 40 reference units, for a step of about
-* 125 uV at the input at tt and 112 uV at ss_cold. Unit devices hold the
-* ratio at every corner, where a single narrow device drifts by 8 %.
+* Twenty quiet units in series give ibias/20, 50 nA. Units of the
+* reference's own geometry hold the ratio at every corner, where narrower
+* or shorter fingers fall 9 to 12 % short. The DAC divides the current
+* among its 40 reference units for a step of about 118 uV at the input at
+* ss_cold, its smallest.
 
-xidac_1             idac_drain       ibias     idac_1           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=0.58   as=0.58   pd=4.29    ps=4.29    $ unit sink, series stack
-xidac_2             idac_1           ibias     idac_2           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=0.58   as=0.58   pd=4.29    ps=4.29
-xidac_3             idac_2           ibias     idac_3           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=0.58   as=0.58   pd=4.29    ps=4.29
-xidac_4             idac_3           ibias     idac_4           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=0.58   as=0.58   pd=4.29    ps=4.29
-xidac_5             idac_4           ibias     idac_5           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=0.58   as=0.58   pd=4.29    ps=4.29
-xidac_6             idac_5           ibias     idac_6           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=0.58   as=0.58   pd=4.29    ps=4.29
-xidac_7             idac_6           ibias     idac_7           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=0.58   as=0.58   pd=4.29    ps=4.29
-xidac_8             idac_7           ibias     idac_8           vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=0.58   as=0.58   pd=4.29    ps=4.29
-xidac_9             idac_8           ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=0.58   as=0.58   pd=4.29    ps=4.29
+xidac_01            idac_1           ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29   $ quiet unit, series stack
+xidac_02            idac_2           ibias     idac_1           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_03            idac_3           ibias     idac_2           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_04            idac_4           ibias     idac_3           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_05            idac_5           ibias     idac_4           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_06            idac_6           ibias     idac_5           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_07            idac_7           ibias     idac_6           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_08            idac_8           ibias     idac_7           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_09            idac_9           ibias     idac_8           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_10            idac_10          ibias     idac_9           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_11            idac_11          ibias     idac_10          vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_12            idac_12          ibias     idac_11          vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_13            idac_13          ibias     idac_12          vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_14            idac_14          ibias     idac_13          vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_15            idac_15          ibias     idac_14          vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_16            idac_16          ibias     idac_15          vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_17            idac_17          ibias     idac_16          vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_18            idac_18          ibias     idac_17          vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_19            idac_19          ibias     idac_18          vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_20            idac_drain       ibias     idac_19          vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
 xidac_cascode       idac             ncascode  idac_drain       vss  sky130_fd_pr__nfet_01v8  l=2  w=3.6  ad=1.044  as=1.044  pd=7.78    ps=7.78    $ output cascode density
 
 * ---------------------------------------------------------------- pmos reference
-xpgate_sink         pgate_drain      ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=8  w=4    ad=0.58   as=0.58   pd=4.29    ps=4.29    $ unit sink, 0.5 uA
+xpgate_1            pgate_1          ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29   $ as the ip2 sink, 0.5 uA
+xpgate_2            pgate_drain      ibias     pgate_1          vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
 xpgate_cascode      pgate            ncascode  pgate_drain      vss  sky130_fd_pr__nfet_01v8  l=2  w=32   ad=4.64   as=9.28   pd=32.58   ps=65.16   $ half the reference cascode
 xpreference         pmos_drain       pgate     vdd              vdd  sky130_fd_pr__pfet_01v8  l=8  w=8    ad=1.16   as=1.16   pd=8.58    ps=8.58    $ unit source, 0.5 uA
 xpreference_cascode pgate            pcascode  pmos_drain       vdd  sky130_fd_pr__pfet_01v8  l=2  w=32   ad=4.64   as=6.96   pd=33.16   ps=49.74   $ weak inversion, low vsg

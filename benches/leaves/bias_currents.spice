@@ -1,58 +1,77 @@
-biavel bias currents: extracted block against its schematic
+biavel bias currents: extracted block into the core and trim DAC, against design
 * ------------------------------------------------------------------------
 * bias_currents.spice   output currents of the drawn bias block
 * ------------------------------------------------------------------------
-.include ../../build/gen/biavel_bias_schematic.spice
+.include ../../spice/biavel_core.spice
+.include ../../spice/biavel_trimdac.spice
 
-* ---------------------------------------------------------------- supply
+* ---------------------------------------------------------------- design
+* ibias/2 at every unit output, ibias/20 into the trim DAC's reference
+.param bench_current = 1u
+.param design_unit = {bench_current / 2}
+.param design_dac  = {bench_current / 20}
+.csparam design_unit_na = {1e9 * design_unit}
+.csparam design_dac_na  = {1e9 * design_dac}
+
+* ---------------------------------------------------------------- supplies
 vsupply       vdd       0          {vdd}
+vreference    vref      0          {vref}
+ibench        vdd       ibias      {bench_current}
 
-* ---------------------------------------------------------------- blocks
-ibench        vdd       ibias      1u
+* ---------------------------------------------------------------- bias block
 xbias         ibias  ip1  ip2  in1  in2  idac  vdd  0  biavel_bias
 
-ibench_schematic  vdd   ibias_schematic  1u
-xschematic    ibias_schematic  ip1_schematic  ip2_schematic  in1_schematic  in2_schematic
-+             idac_schematic  vdd  0  biavel_bias_schematic
+* ---------------------------------------------------------------- current sense
+vsense_ip1    ip1_core   ip1        0
+vsense_ip2    ip2_core   ip2        0
+vsense_in1    in1        in1_core   0
+vsense_in2    in2        in2_core   0
+vsense_idac   idac_dac   idac       0
 
-* ---------------------------------------------------------------- core and DAC stand-ins
-* ip pins sink from pmos diodes, in pins source into nmos diodes. The
-* trim DAC's reference diode may shrink to about 40 units of w = 3, l = 20,
-* which holds idac lowest and leaves its cascode the least headroom, so
-* the idac load is that 40-unit diode as one device.
-.subckt loads ip1 ip2 in1 in2 idac vdd
-vsense_ip1    ip1_load  ip1        0
-vsense_ip2    ip2_load  ip2        0
-vsense_in1    in1       in1_load   0
-vsense_in2    in2       in2_load   0
-vsense_idac   idac_load idac       0
-xload_ip1     ip1_load  ip1_load   vdd  vdd  sky130_fd_pr__pfet_01v8  l=8   w=8    ad=2.32   as=2.32   pd=16.58   ps=16.58
-xload_ip2     ip2_load  ip2_load   vdd  vdd  sky130_fd_pr__pfet_01v8  l=8   w=8    ad=2.32   as=2.32   pd=16.58   ps=16.58
-xload_in1     in1_load  in1_load   0    0    sky130_fd_pr__nfet_01v8  l=8   w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-xload_in2     in2_load  in2_load   0    0    sky130_fd_pr__nfet_01v8  l=8   w=4    ad=1.16   as=1.16   pd=8.58    ps=8.58
-xload_idac    idac_load idac_load  vdd  vdd  sky130_fd_pr__pfet_01v8  l=20  w=120  ad=34.8   as=34.8   pd=240.58  ps=240.58
-.ends loads
+* ---------------------------------------------------------------- loads
+* The core and the trim DAC themselves, so every output sees its own
+* diode. The core runs as a follower (vnp on out) with fast settle high,
+* which pins Vpn to elec and gives a plain operating point. The DAC sits
+* at mid-scale on the core's folding nodes, as in the channel.
+velec         elec      0          {vref}
+vvb           vb        0          0.55
+vfs           fs        0          {vdd}
+vfsb          fsb       0          0
+xcore         elec  vref  out  vb  fs  fsb  ip1_core  ip2_core  in1_core  in2_core
++             trim_a  trim_b  out  vdd  0  biavel_core
 
-xloads            ip1  ip2  in1  in2  idac  vdd  loads
-xloads_schematic  ip1_schematic  ip2_schematic  in1_schematic  in2_schematic  idac_schematic  vdd  loads
+vt5           t5        0          {vdd}
+vt5b          t5b       0          0
+vt4           t4        0          0
+vt4b          t4b       0          {vdd}
+vt3           t3        0          0
+vt3b          t3b       0          {vdd}
+vt2           t2        0          0
+vt2b          t2b       0          {vdd}
+vt1           t1        0          0
+vt1b          t1b       0          {vdd}
+vt0           t0        0          0
+vt0b          t0b       0          {vdd}
+xtrimdac      idac_dac  t5  t4  t3  t2  t1  t0  t5b  t4b  t3b  t2b  t1b  t0b
++             trim_a  trim_b  vdd  0  biavel_trimdac
 
 .control
 op
 
-* currents in nA
-let ip1_na   = i(v.xloads.vsense_ip1)*1e9
-let ip2_na   = i(v.xloads.vsense_ip2)*1e9
-let in1_na   = i(v.xloads.vsense_in1)*1e9
-let in2_na   = i(v.xloads.vsense_in2)*1e9
-let idac_na  = i(v.xloads.vsense_idac)*1e9
+* ---------------------------------------------------------------- currents, nA
+let ip1_na  = 1e9 * i(vsense_ip1)
+let ip2_na  = 1e9 * i(vsense_ip2)
+let in1_na  = 1e9 * i(vsense_in1)
+let in2_na  = 1e9 * i(vsense_in2)
+let idac_na = 1e9 * i(vsense_idac)
 print ip1_na ip2_na in1_na in2_na idac_na
 
-* relative errors against the schematic
-let ip1_error_pct  = 100*(ip1_na/(i(v.xloads_schematic.vsense_ip1)*1e9) - 1)
-let ip2_error_pct  = 100*(ip2_na/(i(v.xloads_schematic.vsense_ip2)*1e9) - 1)
-let in1_error_pct  = 100*(in1_na/(i(v.xloads_schematic.vsense_in1)*1e9) - 1)
-let in2_error_pct  = 100*(in2_na/(i(v.xloads_schematic.vsense_in2)*1e9) - 1)
-let idac_error_pct = 100*(idac_na/(i(v.xloads_schematic.vsense_idac)*1e9) - 1)
+* ---------------------------------------------------------------- errors against design
+let ip1_error_pct  = 100 * (ip1_na  / design_unit_na - 1)
+let ip2_error_pct  = 100 * (ip2_na  / design_unit_na - 1)
+let in1_error_pct  = 100 * (in1_na  / design_unit_na - 1)
+let in2_error_pct  = 100 * (in2_na  / design_unit_na - 1)
+let idac_error_pct = 100 * (idac_na / design_dac_na  - 1)
 print ip1_error_pct ip2_error_pct in1_error_pct in2_error_pct idac_error_pct
 
 let errors = vector(5)
@@ -63,6 +82,16 @@ let errors[3] = in2_error_pct
 let errors[4] = idac_error_pct
 let worst_error_pct = vecmax(abs(errors))
 print worst_error_pct
+
+* ---------------------------------------------------------------- output levels
+let ip1_v       = v(ip1)
+let ip2_v       = v(ip2)
+let in1_v       = v(in1)
+let in2_v       = v(in2)
+let idac_v      = v(idac)
+let trim_a_v    = v(trim_a)
+let trim_b_v    = v(trim_b)
+print ip1_v ip2_v in1_v in2_v idac_v trim_a_v trim_b_v
 .endc
 
 .end
