@@ -9,8 +9,8 @@
 # ------------------------------------------------------------------------
 # Fingers keep every W/L of the schematic. Devices wider than 16 um are
 # split so that no point lies more than 15 um from a tap. Every nmos sink
-# is built from the reference's 16/16 finger, since narrower or shorter
-# fingers carry up to 12 % less against it. Each 8/8 source is two 4/8
+# is built from the reference's 16/16 finger, since 4 um wide fingers
+# carry 5 to 13 % less against it. Each 8/8 source is two 4/8
 # fingers, so the three sources share vdd strips on one diffusion.
 #   key              model          w      l
 set sizes {

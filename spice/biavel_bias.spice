@@ -46,21 +46,20 @@ xip2_2              ip2_drain        ibias     ip2_1            vss  sky130_fd_p
 xip2_cascode        ip2              ncascode  ip2_drain        vss  sky130_fd_pr__nfet_01v8  l=2  w=32   ad=4.64   as=9.28   pd=32.58   ps=65.16   $ half the reference cascode
 
 * ---------------------------------------------------------------- dac reference sink
-* Twenty quiet units in series give ibias/20, 50 nA. Units of the
-* reference's own geometry hold the ratio at every corner, where narrower
-* or shorter fingers fall 9 to 12 % short. The DAC divides the current
-* among its 40 reference units for a step of about 118 uV at the input at
-* ss_cold, its smallest.
+* Twenty quiet units in series give ibias/20, 50 nA. Only units of the
+* reference's own finger hold the ratio at every corner: 4 um wide fingers
+* carry 5 to 13 % less. The DAC divides the current among its 40 reference
+* units for a step of about 118 uV at the input at ss_cold, its smallest.
 
-xidac_01            idac_1           ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29   $ quiet unit, series stack
-xidac_02            idac_2           ibias     idac_1           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
-xidac_03            idac_3           ibias     idac_2           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
-xidac_04            idac_4           ibias     idac_3           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
-xidac_05            idac_5           ibias     idac_4           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
-xidac_06            idac_6           ibias     idac_5           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
-xidac_07            idac_7           ibias     idac_6           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
-xidac_08            idac_8           ibias     idac_7           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
-xidac_09            idac_9           ibias     idac_8           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_1             idac_1           ibias     vss              vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29   $ quiet unit, series stack
+xidac_2             idac_2           ibias     idac_1           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_3             idac_3           ibias     idac_2           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_4             idac_4           ibias     idac_3           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_5             idac_5           ibias     idac_4           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_6             idac_6           ibias     idac_5           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_7             idac_7           ibias     idac_6           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_8             idac_8           ibias     idac_7           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
+xidac_9             idac_9           ibias     idac_8           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
 xidac_10            idac_10          ibias     idac_9           vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
 xidac_11            idac_11          ibias     idac_10          vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
 xidac_12            idac_12          ibias     idac_11          vss  sky130_fd_pr__nfet_01v8  l=16 w=16   ad=2.32   as=2.32   pd=16.29   ps=16.29
