@@ -436,24 +436,29 @@ core_row feed left nwell vdd below {
 # away from every Vpn conductor, so their pins lie far from the input.
 set core_right [tcl::mathfunc::max {*}[lmap name [array names row_box] {lindex $row_box($name) 2}]]
 set core_right [expr {$core_right + $outer_gap + 2.0}]
-# fs drops below its own ring first, because the elec row's vpn track runs
-# right above the gate's track.
-lassign $track_span(gate_n,gate,fs) - fs_x fs_y
-lassign $row_box(gate_n) - gate_bottom gate_right
-set drop_x [expr {$gate_right + 0.6}]
-set low_y  [expr {$gate_bottom - 1.0}]
-rect m2 [expr {$fs_x - 0.19}] [expr {$fs_y - 0.19}] [expr {$drop_x + 0.19}] [expr {$fs_y + 0.19}]
-via2 $drop_x $fs_y
-via2 $drop_x $low_y
-rect m3 [expr {$drop_x - 0.15}] [expr {$low_y - 0.15}] [expr {$drop_x + 0.15}] [expr {$fs_y + 0.15}]
-set pin_y(fs) $low_y
-set pin_x(fs) $drop_x
-lassign $track_span(elec,gate,fsb) - pin_x(fsb) pin_y(fsb)
-foreach net {fs fsb} {
-    set y $pin_y($net)
-    rect m2 [expr {$pin_x($net) - 0.19}] [expr {$y - 0.19}] $core_right [expr {$y + 0.19}]
-    via2 [expr {$core_right - 0.3}] $y
-    rect m3 [expr {$core_right - 0.6}] [expr {$y - 0.3}] $core_right [expr {$y + 0.3}]
+
+# Each gate leaves its track on metal 2 and climbs to metal 3 just past its
+# own row, so the long metal 2 run to the edge reaches the gate only through
+# metal 3 and adds nothing to its antenna ratio. fs steps below its row,
+# because the elec row's vpn track runs right above the gate's track, and
+# fsb steps above the elec row, away from that row's vpn track.
+foreach {net row side} {fs gate_n below fsb elec above} {
+    lassign $track_span($row,gate,$net) - gate_x gate_y
+    lassign $row_box($row) - row_bottom row_right row_top
+    set jog_x [expr {$row_right + 0.6}]
+    if {$side eq "below"} {
+        set run_y [expr {$row_bottom - 1.0}]
+    } else {
+        set run_y [expr {$row_top + 1.0}]
+    }
+    rect m2 [expr {$gate_x - 0.19}] [expr {$gate_y - 0.19}] [expr {$jog_x + 0.19}] [expr {$gate_y + 0.19}]
+    via2 $jog_x $gate_y
+    via2 $jog_x $run_y
+    rect m3 [expr {$jog_x - 0.15}] [expr {min($gate_y, $run_y) - 0.15}] \
+        [expr {$jog_x + 0.15}] [expr {max($gate_y, $run_y) + 0.15}]
+    rect m2 [expr {$jog_x - 0.19}] [expr {$run_y - 0.19}] $core_right [expr {$run_y + 0.19}]
+    via2 [expr {$core_right - 0.3}] $run_y
+    rect m3 [expr {$core_right - 0.6}] [expr {$run_y - 0.3}] $core_right [expr {$run_y + 0.3}]
     label $net c m3
     incr local_tracks($net) -1
 }
@@ -463,11 +468,13 @@ foreach net {fs fsb} {
 # ------------------------------------------------------------------------
 # The right column's p+ rings join on a metal 1 strip beside the channel,
 # which meets the bus under the core. The bus also takes the ring around
-# the capacitors and the tap pair under the vpn spine, and rises to the vss
-# spine in the channel.
+# the capacitors and the tap pair under the vpn spine. The strip reaches
+# the vss spine through the follower's vss track at the top of the column,
+# so the spine stays out of the channel where the vpn reaches cross it.
 set strip_x [expr {$right_edge - $outer_gap}]
 set strip_top [tcl::mathfunc::max {*}[lmap name $outer_rows {lindex $row_box($name) 3}]]
 rect m1 [expr {$strip_x - 0.15}] $bus_y [expr {$strip_x + 0.15}] [expr {$strip_top + $outer_gap}]
+via1 $strip_x [lindex $track_span(level_shift,strip,vss) 2]
 
 set mim_left  [expr {$null_x - 3.0}]
 set mim_right [expr {$array_right + 1.0}]
@@ -477,9 +484,6 @@ set tap_top  [expr {$vpn_top + 2.0}]
 tap_ring p [expr {[spine_x vpn] - 1.0}] $bus_y [expr {[spine_x vpn] + 1.0}] $tap_top
 
 rect m1 $mim_left [expr {$bus_y - 0.15}] $block_left [expr {$bus_y + 0.15}]
-via1 [spine_x vss] $bus_y
-via2 [spine_x vss] $bus_y
-reach vss $bus_y none
 
 # ------------------------------------------------------------------------
 # vref shield on metal 5
@@ -496,6 +500,106 @@ for {set x [expr {$sheet_x0 + 4.0}]} {$x < $array_right - 2.0} {set x [expr {$x 
 set shield_right [tcl::mathfunc::max {*}[lmap name {gate_n elec pair_a_lower pair_a_upper} {lindex $row_box($name) 2}]]
 rect m5 [expr {$sheet_x0 - 2.0}] [expr {min($bus_y, $tab_y - 1.5)}] [expr {$shield_right + $outer_gap + 1.0}] \
     [expr {[lindex $row_box(pair_a_upper) 3] + $outer_gap + 1.0}]
+
+# ------------------------------------------------------------------------
+# guards around vpn
+# ------------------------------------------------------------------------
+# Magic gives the fringe of every wire edge that has no neighbour on its own
+# layer within 8 um to the substrate, which is vss, even where an unbroken
+# plate lies below. Each vpn wire outside the wells therefore runs over a
+# vref plate and between guard lines on its own layer, about 2.5 um away,
+# and inside the wells the well's own net serves as the guard.
+set guard_gap 2.5
+
+# channel: a metal 2 plate under the spine and the reaches, and metal 4
+# lines either side of each reach, tied to both vref spines
+set reach_ys {}
+foreach point $reaches(vpn) {
+    lassign $point y side
+    if {$side eq "right"} {lappend reach_ys $y}
+}
+set all_ys [lmap point $reaches(vpn) {lindex $point 0}]
+set plate_left  [expr {[spine_x vref] - 1.2}]
+set plate_right [expr {$rise_x - 0.5}]
+rect m2 $plate_left [expr {[tcl::mathfunc::min {*}$all_ys] - 3.0}] \
+    $plate_right [expr {[tcl::mathfunc::max {*}$all_ys] + 2.5}]
+foreach y $reach_ys {
+    foreach guard_y [list [expr {$y - $guard_gap - 0.1}] [expr {$y + $guard_gap + 0.1}]] {
+        rect m4 [expr {[spine_x vref] - 0.2}] [expr {$guard_y - 0.15}] [expr {$plate_right - 0.1}] [expr {$guard_y + 0.15}]
+        foreach net {vref vref_shield} {
+            via3 [spine_x $net] $guard_y
+            via2 [spine_x $net] $guard_y
+            reach $net $guard_y none
+        }
+    }
+}
+
+# capacitor array: metal 4 lines outside the top-plate strips, joined over
+# the vpn strap and tied to the bottom-plate tab and the vref spine. No
+# via3 may land inside a top plate, so the lines take vref only at the ends.
+set guard_left  [expr {$array_x0 + $strip_edge - $strip_width - $guard_gap - 0.15}]
+set guard_right [expr {$array_x1 - $strip_edge + $strip_width + $guard_gap + 0.15}]
+set guard_low   [expr {$vpn_y - $guard_gap - 0.15}]
+set guard_high  [expr {$vpn_y + $guard_gap + 0.15}]
+set guard_end   [expr {[spine_x vref] + 0.2}]
+rect m4 [expr {$guard_left - 0.15}] [expr {$tab_y - 0.15}] [expr {$guard_left + 0.15}] [expr {$guard_high + 0.15}]
+rect m4 [expr {$guard_right - 0.15}] [expr {$tab_y - 0.15}] [expr {$guard_right + 0.15}] [expr {$guard_low + 0.15}]
+rect m4 [expr {$guard_left - 0.15}] [expr {$guard_high - 0.15}] $guard_end [expr {$guard_high + 0.15}]
+rect m4 [expr {$guard_right - 0.15}] [expr {$guard_low - 0.15}] $guard_end [expr {$guard_low + 0.15}]
+foreach x [list $guard_left $guard_right] {
+    via3 $x $tab_y
+}
+foreach y [list $guard_low $guard_high] {
+    via3 [spine_x vref] $y
+    reach vref $y none
+}
+
+# pair A: tail_a lines give the vpn gates a neighbour on each layer, a
+# metal 2 line one pitch above the top gate track, looped in from the tail_a
+# track past the row's end, a metal 1 line above the gate stubs that meets
+# the ring's tie side, and poly lines above the gate pads and below the end
+# caps that join the shorted end dummies
+lassign $size(pair_a) - finger length
+set pitch [expr {$length + 0.29}]
+# sixteen fingers and two end dummies a row
+set nf    18
+foreach name {pair_a_lower pair_a_upper} {
+    lassign $row_box($name) ring_left ring_bottom ring_right
+    set top_y [tcl::mathfunc::max {*}[lmap net {tail_a elec vpn} {lindex $track_span($name,gate,$net) 2}]]
+    lassign $track_span($name,gate,tail_a) - tail_end tail_y
+
+    set cover_y [expr {$top_y + $track_pitch}]
+    set loop_x  [expr {$tail_end + 0.7}]
+    rect m2 [expr {$rise_x + 0.5}] [expr {$cover_y - 0.19}] [expr {$loop_x + 0.19}] [expr {$cover_y + 0.19}]
+    rect m2 [expr {$loop_x - 0.19}] [expr {$tail_y - 0.19}] [expr {$loop_x + 0.19}] [expr {$cover_y + 0.19}]
+    rect m2 [expr {$tail_end - 0.19}] [expr {$tail_y - 0.19}] [expr {$loop_x + 0.19}] [expr {$tail_y + 0.19}]
+
+    set island_left  [expr {$ring_left + $ring_gap}]
+    set island_right [expr {$ring_right - $ring_gap}]
+    rect m1 $ring_left [expr {$top_y + 0.53}] $island_right [expr {$top_y + 0.83}]
+
+    set diff_bottom [expr {$ring_bottom + $ring_gap + 0.13}]
+    set pad_top     [expr {$diff_bottom + $finger + 0.32 + 0.165}]
+    set cap_bottom  [expr {$diff_bottom - 0.13}]
+    rect poly $island_left [expr {$pad_top + 0.25}] $island_right [expr {$pad_top + 0.42}]
+    rect poly $island_left [expr {$cap_bottom - 0.42}] $island_right [expr {$cap_bottom - 0.25}]
+    set centre [expr {($island_left + $island_right) / 2.0}]
+    foreach finger_index [list 0 [expr {$nf - 1}]] {
+        set x [expr {$centre + ($finger_index - ($nf - 1) / 2.0) * $pitch}]
+        rect poly [expr {$x - $length / 2.0 + 0.3}] [expr {$pad_top - 0.1}] [expr {$x + $length / 2.0 - 0.3}] [expr {$pad_top + 0.3}]
+        rect poly [expr {$x - $length / 2.0 + 0.3}] [expr {$cap_bottom - 0.3}] [expr {$x + $length / 2.0 - 0.3}] [expr {$cap_bottom + 0.1}]
+    }
+}
+
+# transmission gate: an elec line on metal 2 below the elec row's vpn
+# track, whose only neighbour on that layer is the elec track above it
+lassign $track_span(elec,strip,vpn) - vpn_end vpn_track
+lassign $track_span(elec,strip,elec) - elec_end elec_track
+set tg_guard_y [expr {$vpn_track - $guard_gap - 0.1}]
+set tg_guard_x [expr {max($vpn_end, $elec_end) + 0.6}]
+rect m2 [expr {$rise_x + 1.0}] [expr {$tg_guard_y - 0.19}] [expr {$tg_guard_x + 0.19}] [expr {$tg_guard_y + 0.19}]
+rect m2 [expr {$tg_guard_x - 0.19}] [expr {$tg_guard_y - 0.19}] [expr {$tg_guard_x + 0.19}] [expr {$elec_track + 0.19}]
+rect m2 [expr {$elec_end - 0.19}] [expr {$elec_track - 0.19}] [expr {$tg_guard_x + 0.19}] [expr {$elec_track + 0.19}]
 
 # ------------------------------------------------------------------------
 # channel: spines, rises from the right rows and port labels
