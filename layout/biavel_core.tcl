@@ -483,7 +483,10 @@ tap_ring p $mim_left $bus_y $mim_right $mim_top
 set tap_top  [expr {$vpn_top + 2.0}]
 tap_ring p [expr {[spine_x vpn] - 1.0}] $bus_y [expr {[spine_x vpn] + 1.0}] $tap_top
 
-rect m1 $mim_left [expr {$bus_y - 0.15}] $block_left [expr {$bus_y + 0.15}]
+# The bus runs on into the metal 1 of the ring's lower side, whose cuts
+# stop short of the corner, so the strip and the bus are one vss net in
+# metal and not only through the substrate.
+rect m1 $mim_left [expr {$bus_y - 0.15}] [expr {$block_left + 1.0}] [expr {$bus_y + 0.15}]
 
 # ------------------------------------------------------------------------
 # vref shield on metal 5
