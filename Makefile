@@ -3,12 +3,15 @@
 # ------------------------------------------------------------------------
 SIGNOFF    ?= signoff
 PYTHON_EXE ?= python3
+PDK_ROOT   ?= /opt/pdk
 BUILD      := build
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+export PDK_ROOT
+
 CHANNEL_BENCHES := gain loop power noise hpcorner step startup function trim
 
-.PHONY: all build sim test signoff blocks crossings layout layout-png curves model-params clean
+.PHONY: all build sim test antenna probes signoff blocks crossings layout layout-png curves model-params clean
 
 all: build
 
@@ -52,7 +55,12 @@ test: build
 	python3 tests/run.py                || status=1; \
 	tclsh tests/test_noise_rank.tcl     || status=1; \
 	tclsh tests/test_model_extract.tcl  || status=1; \
+	$(MAKE) --no-print-directory antenna || status=1; \
 	exit $$status
+
+# signoff runs no antenna rules, so Magic's antenna check stands in
+antenna: layout
+	tclsh scripts/antenna.tcl $(BUILD)/antenna $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
 CONFIGS := $(filter-out %.limits.toml signoff/leaf_corners.toml,$(wildcard signoff/*.toml))
 
