@@ -108,6 +108,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rows.tcl
 	@test -s $@ || (tail -20 $(BUILD)/layout/$*.log; exit 1)
 	@grep '^$*:' $(BUILD)/layout/$*.log
 
+# vpn couplings of the drawn core from extractions of altered copies
+probes: $(BUILD)/layout/biavel_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/core_probes.tcl < /dev/null
+
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/biavel_core.gds doc/biavel_core_layout.png 900
 	for leaf in biavel_bias biavel_ladder biavel_trimdac biavel_decode; do \
