@@ -23,20 +23,27 @@ xbench_clamp  ibias  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8  l=1  w=4  ad=1.16  
 * ---------------------------------------------------------------- block
 xbias  ibias  ip1  ip2  in1  in2  idac  vdd_bias  0  biavel_bias
 
-* ---------------------------------------------------------------- core stand-in loads
-* ip pins sink from pmos diodes, in pins source into nmos diodes
+* ---------------------------------------------------------------- loads
+* The diodes that each pin feeds in the core and the trim DAC, at their
+* sizes: ip pins sink from pmos diodes, in pins source into nmos diodes.
 vsense_ip1    ip1_load  ip1        0
 vsense_ip2    ip2_load  ip2        0
 vsense_in1    in1       in1_load   0
 vsense_in2    in2       in2_load   0
 vsense_idac   idac_load idac       0
 
-xload_ip1  ip1_load  ip1_load  vdd  vdd  sky130_fd_pr__pfet_01v8  l=8  w=8  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xload_ip2  ip2_load  ip2_load  vdd  vdd  sky130_fd_pr__pfet_01v8  l=8  w=8  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xload_in1  in1_load  in1_load  0    0    sky130_fd_pr__nfet_01v8  l=8  w=4  ad=1.16  as=1.16  pd=8.58   ps=8.58
-xload_in2  in2_load  in2_load  0    0    sky130_fd_pr__nfet_01v8  l=8  w=4  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xload_ip1_1  ip1_mid   ip1_load  vdd       vdd  sky130_fd_pr__pfet_01v8      l=10  w=50   ad=14.5   as=14.5   pd=100.58  ps=100.58
+xload_ip1_2  ip1_load  ip1_load  ip1_mid   vdd  sky130_fd_pr__pfet_01v8      l=10  w=50   ad=14.5   as=14.5   pd=100.58  ps=100.58
+xload_ip2    ip2_load  ip2_load  vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  l=20  w=1.6  ad=0.464  as=0.464  pd=3.78    ps=3.78
+xload_in1_1  in1_load  in1_load  in1_1     0    sky130_fd_pr__nfet_01v8      l=19  w=7.5  ad=2.175  as=2.175  pd=15.58   ps=15.58
+xload_in1_2  in1_1     in1_load  in1_2     0    sky130_fd_pr__nfet_01v8      l=19  w=7.5  ad=2.175  as=2.175  pd=15.58   ps=15.58
+xload_in1_3  in1_2     in1_load  in1_3     0    sky130_fd_pr__nfet_01v8      l=19  w=7.5  ad=2.175  as=2.175  pd=15.58   ps=15.58
+xload_in1_4  in1_3     in1_load  in1_4     0    sky130_fd_pr__nfet_01v8      l=19  w=7.5  ad=2.175  as=2.175  pd=15.58   ps=15.58
+xload_in1_5  in1_4     in1_load  in1_5     0    sky130_fd_pr__nfet_01v8      l=19  w=7.5  ad=2.175  as=2.175  pd=15.58   ps=15.58
+xload_in1_6  in1_5     in1_load  0         0    sky130_fd_pr__nfet_01v8      l=19  w=7.5  ad=2.175  as=2.175  pd=15.58   ps=15.58
+xload_in2    in2_load  in2_load  0         0    sky130_fd_pr__nfet_01v8      l=20  w=0.6  ad=0.174  as=0.174  pd=1.78    ps=1.78
 
-* trim DAC diode stand-in, its 40 unit sources as one device
+* trim DAC diode, its 40 unit sources as one device
 xload_idac idac_load idac_load vdd_dac vdd_dac  sky130_fd_pr__pfet_01v8  l=20  w=120  ad=34.8   as=34.8   pd=240.58  ps=240.58
 
 * ---------------------------------------------------------------- compliance copy
