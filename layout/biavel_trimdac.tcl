@@ -25,28 +25,36 @@ set strip_width 0.29
 # ------------------------------------------------------------------------
 # unit array
 # ------------------------------------------------------------------------
-# Thirteen rows of eight units, top row first: R is a reference diode
-# unit, B the balance unit and a digit the bit a unit belongs to. Each
-# half mirrors the other about both centre lines, so every bit and the
-# reference share one centroid; bit 0 and the balance unit take the two
-# middle places. A ring of dummy units surrounds the array.
+# Fifteen rows of seven units, top row first: R is a reference diode
+# unit, B the balance unit, D an inner dummy and a digit the bit a unit
+# belongs to. Bit 0 stands on the centre. Each place of the upper left
+# quarter (seven rows by three columns) is mirrored about both centre
+# lines, and the places on the centre lines pair up about the centre,
+# where the balance unit faces the inner dummy. The quarter was dealt so
+# that the mean square distance from the centre of bits 5, 4 and 3, along
+# either axis, is within 4% of the reference's, so a bowl-shaped gradient
+# scales them alike; bits 2 and 1 have too few units to follow. No row
+# holds more than three steered nets, the most its drain tracks allow. A
+# ring of dummy units surrounds the array.
 set pattern {
-    4 5 R R R R 5 4
-    5 R R 5 5 R R 5
-    R 2 4 3 3 4 2 R
-    3 5 5 R R 5 5 3
-    5 4 R 5 5 R 4 5
-    R R 5 4 4 5 R R
-    R 1 R 0 B R 1 R
-    R R 5 4 4 5 R R
-    5 4 R 5 5 R 4 5
-    3 5 5 R R 5 5 3
-    R 2 4 3 3 4 2 R
-    5 R R 5 5 R R 5
-    4 5 R R R R 5 4
+    5 4 R R R 4 5
+    R 3 5 5 5 3 R
+    R 4 R 5 R 4 R
+    5 2 R B R 2 5
+    R 5 5 5 5 5 R
+    R 3 R 4 R 3 R
+    5 4 R 5 R 4 5
+    4 1 R 0 R 1 4
+    5 4 R 5 R 4 5
+    R 3 R 4 R 3 R
+    R 5 5 5 5 5 R
+    5 2 R D R 2 5
+    R 4 R 5 R 4 R
+    R 3 5 5 5 3 R
+    5 4 R R R 4 5
 }
-set active_rows    13
-set active_columns 8
+set active_rows    15
+set active_columns 7
 set rows           [expr {$active_rows + 2}]
 set columns        [expr {$active_columns + 2}]
 
@@ -60,6 +68,7 @@ proc unit_net {r c} {
     switch -- $symbol {
         R       {return idac}
         B       {return balance}
+        D       {return dummy}
         default {return bit$symbol}
     }
 }
@@ -78,9 +87,9 @@ set nodes        {balance bit0 bit1 bit2 bit3 bit4 bit5}
 
 lassign $size(unit) unit_w unit_l
 set finger_pitch [expr {$unit_l + $strip_width}]
-set island_width [expr {2 * $finger_pitch + $strip_width}]
+set island_width [expr {$finger_pitch + $strip_width}]
 set island_pitch [expr {$island_width + $island_gap}]
-set array_width  [expr {($columns / 2) * $island_pitch - $island_gap}]
+set array_width  [expr {$columns * $island_pitch - $island_gap}]
 
 # Heights from the diffusion bottom of a unit row: drain tracks below,
 # the tap rail under them, and the gate bar along the top.
@@ -135,13 +144,14 @@ at 0 0
 # ------------------------------------------------------------------------
 # unit rows
 # ------------------------------------------------------------------------
-# Every island is a pair of units around a shared vdd strip. Drains reach
-# metal 2 tracks under the row, vdd strips drop to the tap rail, reference
-# drains join the gate bar above them, and a dummy's strips and gate all
-# sit on vdd.
+# Every unit has a diffusion of its own, drain strip west and vdd strip
+# east, so all of them see the same edges whatever their neighbours, and
+# the pitch is the same across the row. Drains reach metal 2 tracks under
+# the row, vdd strips drop to the tap rail, reference drains join the gate
+# bar above them, and a dummy's strips and gate all sit on vdd.
 proc unit_row {r} {
     global columns island_pitch finger_pitch row_pitch track_pitch tap_y
-    global gate_bar_low gate_bar_high gate_bar_y unit_w
+    global gate_bar_low gate_bar_high gate_bar_y unit_w strip_width
     set y0 [expr {$r * $row_pitch}]
 
     # drain nets of the row and their tracks
@@ -160,52 +170,55 @@ proc unit_row {r} {
         incr index
     }
 
-    set rail_x0 {}
-    set rail_x1 {}
-    for {set island 0} {$island < $columns / 2} {incr island} {
-        set x [expr {$island * $island_pitch}]
-        place_device unit 2 $x $y0
-        set left  [unit_net $r [expr {2 * $island}]]
-        set right [unit_net $r [expr {2 * $island + 1}]]
-        set strips [list $left vdd $right]
-        foreach net $strips j {0 1 2} {
-            set xs [expr {$x + $::strip_width / 2.0 + $j * $finger_pitch}]
-            if {$net eq "dummy"} {set net vdd}
-            if {$net eq "vdd"} {
-                rect m1 [expr {$xs - 0.115}] [expr {$y0 + $tap_y}] [expr {$xs + 0.115}] [expr {$y0 + 0.2}]
-            } elseif {$net eq "idac"} {
-                rect m1 [expr {$xs - 0.115}] [expr {$y0 + $unit_w - 0.1}] [expr {$xs + 0.115}] [expr {$y0 + $gate_bar_low + 0.1}]
-            } else {
-                rect m1 [expr {$xs - 0.115}] [expr {$track($net) - 0.13}] [expr {$xs + 0.115}] [expr {$y0 + 0.2}]
-                via1 $xs $track($net)
-                set east($net) [expr {max($east($net), $xs)}]
-            }
+    # Runs of units between dummies share one gate rail each.
+    set rails {}
+    set rail {}
+    for {set c 0} {$c < $columns} {incr c} {
+        set x [expr {$c * $island_pitch}]
+        place_device unit 1 $x $y0
+        set net [unit_net $r $c]
+        set drain_x [expr {$x + $strip_width / 2.0}]
+        set vdd_x   [expr {$drain_x + $finger_pitch}]
+
+        rect m1 [expr {$vdd_x - 0.115}] [expr {$y0 + $tap_y}] [expr {$vdd_x + 0.115}] [expr {$y0 + 0.2}]
+        if {$net eq "dummy"} {
+            rect m1 [expr {$drain_x - 0.115}] [expr {$y0 + $tap_y}] [expr {$drain_x + 0.115}] [expr {$y0 + 0.2}]
+        } elseif {$net eq "idac"} {
+            rect m1 [expr {$drain_x - 0.115}] [expr {$y0 + $unit_w - 0.1}] [expr {$drain_x + 0.115}] [expr {$y0 + $gate_bar_low + 0.1}]
+        } else {
+            rect m1 [expr {$drain_x - 0.115}] [expr {$track($net) - 0.13}] [expr {$drain_x + 0.115}] [expr {$y0 + 0.2}]
+            via1 $drain_x $track($net)
+            set east($net) [expr {max($east($net), $drain_x)}]
         }
 
-        # gates: dummies tie their bar to their outer strip, units join the rail
-        foreach net [list $left $right] side {0 1} {
-            set x_bar0 [expr {$x + $::strip_width + 0.02 + $side * $finger_pitch}]
-            set x_bar1 [expr {$x_bar0 + $finger_pitch - $::strip_width - 0.04}]
-            if {$net eq "dummy"} {
-                set xs [expr {$x + $::strip_width / 2.0 + 2 * $side * $finger_pitch}]
-                set reach [expr {$side == 0 ? 0.4 : -0.4}]
-                rect m1 [expr {min($xs - 0.115, $xs + $reach)}] [expr {$y0 + $unit_w - 0.1}] \
-                    [expr {max($xs + 0.115, $xs + $reach)}] [expr {$y0 + $gate_bar_high}]
-            } else {
-                if {$rail_x0 eq ""} {set rail_x0 $x_bar0}
-                set rail_x1 $x_bar1
-            }
+        # Gates: a dummy ties its bar to its vdd strip, and a run of units
+        # shares a rail, which starts over the first drain strip so that a
+        # reference unit there meets it.
+        set x_bar1 [expr {$x + $finger_pitch - 0.02}]
+        if {$net eq "dummy"} {
+            rect m1 [expr {$vdd_x - 0.4}] [expr {$y0 + $unit_w - 0.1}] \
+                [expr {$vdd_x + 0.115}] [expr {$y0 + $gate_bar_high}]
+            if {[llength $rail]} {lappend rails $rail}
+            set rail {}
+        } else {
+            if {![llength $rail]} {set rail [list [expr {$drain_x - 0.115}] $x_bar1]}
+            lset rail 1 $x_bar1
         }
     }
+    if {[llength $rail]} {lappend rails $rail}
 
-    # gate rail, out to the idac bus on metal 2
-    if {$rail_x0 ne ""} {
-        rect m1 $rail_x0 [expr {$y0 + $gate_bar_low}] $rail_x1 [expr {$y0 + $gate_bar_high}]
-        set via_x [expr {$rail_x1 - $finger_pitch / 2.0}]
-        via1 $via_x [expr {$y0 + $gate_bar_y}]
-        hwire m2 $via_x $::idac_x [expr {$y0 + $gate_bar_y}]
-        via2 $::idac_x [expr {$y0 + $gate_bar_y}]
-        lappend ::idac_reaches [expr {$y0 + $gate_bar_y}]
+    # gate rails, out to the idac bus on metal 2
+    if {[llength $rails]} {
+        set y [expr {$y0 + $gate_bar_y}]
+        foreach rail $rails {
+            lassign $rail rail_x0 rail_x1
+            rect m1 $rail_x0 [expr {$y0 + $gate_bar_low}] $rail_x1 [expr {$y0 + $gate_bar_high}]
+            via1 [expr {$rail_x1 - $finger_pitch / 2.0}] $y
+        }
+        set via_x [expr {[lindex $rails 0 1] - $finger_pitch / 2.0}]
+        hwire m2 $via_x $::idac_x $y
+        via2 $::idac_x $y
+        lappend ::idac_reaches $y
     }
 
     # drain tracks, out to their buses on the west side

@@ -16,7 +16,8 @@ set bits          6
 # give about 1.24 nA a unit at tt and a step at the input of 125 uV at tt
 # and 112 uV at ss_cold, where pair A's gm is highest. Fewer units would
 # raise the residual that the trim leaves, which grows with the step. The
-# 40 diode units and the 64 steered ones fill one array of 8 by 13.
+# 40 diode units, the 64 steered ones and one dummy fill one array of
+# seven columns by fifteen rows.
 set reference_units 40
 
 set root   [file normalize [file join [file dirname [info script]] ..]]
@@ -56,10 +57,10 @@ proc pfet {name drain gate source width length drain_share source_share reason} 
     return [string trimright $line]
 }
 
-# Units are drawn in pairs that share their vdd strip.
+# Every unit is drawn in a diffusion of its own.
 proc unit {name drain reason} {
     global unit_width unit_length
-    return [pfet $name $drain idac vdd $unit_width $unit_length whole half $reason]
+    return [pfet $name $drain idac vdd $unit_width $unit_length whole whole $reason]
 }
 
 # Every unit has one switch a side, all of one size, so every node sits at
