@@ -9,8 +9,7 @@ reading the specification and the plan and working concrete cases through
 them by hand. Neither review simulated anything. The findings were then run
 on the first-cut transistors, and each entry below gives the failing case,
 its severity, the fix taken or the reason there is none, and the row or run
-that covers it. Rows are those of ``signoff/biavel.toml`` and
-``signoff/biavel_core.toml``.
+that covers it. Rows are those of the configurations in ``signoff/``.
 
 2. First review
 ---------------
@@ -369,7 +368,10 @@ below. Those marked open are listed in ``signoff/pending``.
        n-well and the elec well, whose top side runs between the gate and
        pair A, one around the capacitors, and a tap pair under the vpn
        spine, all joined under the core.
-     - DRC (latch-up rules) and LVS of the core; the layout picture.
+     - DRC (latch-up rules) and LVS of the core; the layout picture. The
+       extraction merges every p+ tap onto the substrate, so DRC and LVS
+       cannot see a ring joined to vss only through the substrate, as the
+       right column's rings were until G2.
    * - R20
      - The mirror was drawn a1 b1 b2 with a2 alone, and the tails
        ABBAABBAAB with their top devices apart, while the gain rows run
@@ -381,7 +383,9 @@ below. Those marked open are listed in ``signoff/pending``.
        their common strip. Tails in two rows of ten fingers, ABBAABBAAB
        over BAABBAABBA, with their top devices split cross-wise at the row
        ends and a dummy at each end.
-     - gain_mismatch_35p5 to gain_mismatch_53p6 over 10 seeds at tt.
+     - core_centroids, from the drawing (R43). The gain_mismatch rows
+       over 10 seeds at tt sample each device's own threshold draw, which
+       has no position, so they cannot see the placement.
    * - R21
      - The model's one row judges only the DAC steps: exchanged gain words
        or a wrong vb law in the model leave model_trim and the control
@@ -530,8 +534,9 @@ below, and every one of them is open until its part is built.
 ----------------------------------
 
 Each drawn leaf's picture was read as a layout reviewer would, against the
-matching that the plan asks of it. The departures that remain are listed
-in the table below. None of them moves a row of the CI run of e1f1614.
+matching that the plan asks of it. The departures found are listed in
+the table below. None of them moved a row of the CI run of e1f1614, and
+P4 has since been repaired.
 
 .. list-table::
    :header-rows: 1
@@ -543,15 +548,18 @@ in the table below. None of them moves a row of the CI run of e1f1614.
      - Fix or reason for none
      - Covered by
    * - P1
-     - In the bias block the ip2 and pgate unit sinks and the DAC's
-       reference stack sit in separate diffusions, not interdigitated in
-       one with a dummy at each end.
+     - In the bias block the ip2 and pgate sinks and the DAC's reference
+       stack are not interdigitated with the reference in one diffusion.
      - systematic bias error, small
-     - None yet: one chain cannot be drawn with whole 4 um fingers, and
-       2 um fingers carry about 8% less current than 4 um ones at the
-       operating point. Each diffusion has a dummy at both ends.
-     - bias_currents (0.83% at ss_cold); the gain and offset rows over
-       their seeds.
+     - None: each two-finger sink ends on a drain strip of its own, so in
+       the reference's diffusion ip2 and pgate could sit only at its two
+       ends, and the reference and ip1 would lose their common centre.
+       The reference's halves flank ip1, ip2 and pgate share a second
+       diffusion with a dummy at each end, and the twenty-unit idac stack
+       lies in two rows of ten. Every sink is built from the reference's
+       own 16/16 unit (R41).
+     - bias_currents against the design values; the gain and offset rows
+       over their seeds.
    * - P2
      - The ladder's tap switches sit at the ends of the tap tracks, 60 to
        140 um from the tap heads, not beside them.
@@ -567,8 +575,152 @@ in the table below. None of them moves a row of the CI run of e1f1614.
      - ladder_ratios without mismatch; gain_mismatch_35p5 to
        gain_mismatch_53p6 over 10 seeds.
    * - P4
-     - In the trim DAC, bit 0 and the balance unit each sit half a column
-       off the array's centre.
+     - In the trim DAC, bit 0 and the balance unit each sat half a column
+       off the array's centre, 10.1 um for bit 0.
      - a step error of bit 0, small
-     - None: a single unit cannot share the centre.
-     - trimdac_span_high and trimdac_span_low; offset_27c over 30 seeds.
+     - Repaired: the units stand in fifteen rows of seven, each a finger
+       of its own, with bit 0 on the centre and every other group
+       mirrored about both centre lines.
+     - trimdac_centroids (R43).
+
+12. Review of the drawn periphery, its benches and faults
+--------------------------------------------------------
+
+Two reviews read the drawn periphery and the repaired core. One read the
+five layout scripts and pictures, ran Magic's antenna check on every leaf
+and extracted altered copies of the core; the other read the leaf
+netlists, benches, fault patches and configurations and planted slips in
+copies of the leaves. Their findings and the repairs made are listed in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - The fsb gate of the transmission gate hung on one metal 2 track to
+       its pin, antenna ratio 1308 against the kit's 400, and two steering
+       gates of the trim DAC on about 212 um of metal 2, 728 and 726.
+       signoff runs no antenna rules.
+     - silicon (a damaged gate beside Vpn)
+     - fsb climbs to metal 3 beside its gate, and every switch-gate track
+       of the DAC hops onto metal 3 past its last finger. Magic's antenna
+       check runs on every leaf.
+     - ``make antenna`` in ``make test`` and CI, zero violations a leaf;
+       the ``antenna-rules`` row of ``signoff/pending``.
+   * - R37
+     - Magic extracts no coupling onto a MIM top plate, so a probe over
+       the array reads zero whatever lies above.
+     - a verification gap
+     - Probe wires are drawn where the extraction sees them, along pair
+       A's two vpn gate tracks and the transmission gate's row on metal 4
+       and metal 5. Cover over the plates is judged from the geometry.
+     - ``make probes``; the macro's LEF (open).
+   * - R38
+     - The datasheet gave 12 fF as the false top-plate count, the area
+       term alone.
+     - a wrong published figure
+     - The datasheet gives the sheet's real part and the straps' false
+       part, area and edge terms, as ``make probes`` measures them.
+     - ``make probes``; the datasheet's extraction figures.
+   * - R39
+     - 19.6 fF from vpn to vss, mostly the tap pair beside the vpn spine,
+       about 56 dB of ground rejection.
+     - silicon
+     - A vref metal 2 plate under the channel, vref and tail_a guard lines
+       beside every vpn reach and strap, and the vss spine taken out of
+       the channel: 3.1 fF. The ground-rejection row then showed that
+       other paths dominate (G1).
+     - ``make probes`` (``vpn_vss_ff``); ground_rejection, open (G1).
+   * - R40
+     - decode_pins drove four words in which trim bit k equals bits k+2
+       and k+4, so trim bit 3 taken from trim5 read 0 wrong outputs.
+     - a row blind to its slip
+     - Seven words in which every input column differs from every other
+       and from its complement. The six words of the fix come in
+       complementary pairs, which leave trim5 against trim2 and trim4
+       against trim3 complementary, so a seventh word with every input
+       low parts them.
+     - decode_pins with ``decode_trim3_from_trim5`` planted: 8 wrong
+       outputs, where the old words read 0.
+   * - R41
+     - bias_currents and ladder_ratios compared each extraction with a
+       renamed copy of its own schematic, so a slip made in both views
+       passed, and the bias outputs read 433 to 452 nA against their
+       0.5 uA.
+     - rows blind to their slips
+     - bias_currents holds every output to its design value (ibias/2, and
+       ibias/20 for the DAC) into the real core and DAC. The sinks were
+       9.6% low at tt and 13.4% at ss_cold from their 4 um width, and are
+       rebuilt from the reference's own unit. ladder_ratios holds each tap
+       to the ratio its gain word needs.
+     - bias_currents with ``bias_sink_doubled`` (about 99% high);
+       ladder_ratios with ``ladder_tap0_one_unit_low`` (1.16 dB).
+   * - R42
+     - No drawn leaf carried a slip that its own rows must catch.
+     - a verification gap
+     - One slip a leaf: the DAC's reference back at 61 units, tap0 drawn
+       one unit low, the ip2 sink doubled, trim bit 3 from trim5, and in
+       the core a mirror row in the wrong order. LVS compares each ladder
+       section's merged series length, so tap0 moved in the layout alone
+       fails LVS; the slip is made in both views, where only the ratio
+       row sees it.
+     - the faults check of each leaf's configuration.
+   * - R43
+     - The gain-mismatch rows sample each device's own threshold draw,
+       which has no position, so they cannot show how devices are placed.
+     - a coverage claim that did not hold
+     - ``scripts/centroids.tcl`` takes every gate or resistor body from
+       the flattened GDS, groups the devices by their nets and prints each
+       group's centroid offset. The rows' reason says what they sample.
+     - core_centroids, trimdac_centroids and ladder_centroids, at most
+       0.5 um; slips in copies read 8.58 um (pair A's rows unflipped) and
+       40.6 um (the mirror row).
+
+13. Findings of the repairs
+---------------------------
+
+The repairs above were run on the channel and read in the layout. Two
+more faults stand, listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The ground-rejection bench, vss moved against vref, elec and the
+       body at the 35.5 dB word, read 41.5 dB at tt with 19.6 fF from vpn
+       to vss, and 43.4 dB once the guards of R39 held it to 3.1 fF. Vpn,
+       held only by capacitance above the high-pass corner, also follows
+       two nodes that stay on vss: pair A's drains, through 35 fF of gate
+       track over the trim_a strips and the devices' overlap, and pair A's
+       source, which lags the input common mode by 6.7e-3 because the
+       drains stay put and the pair's intrinsic gain is finite. The
+       schematic core alone reads 51.1 dB.
+     - a project row missed by 27 dB; 10 mV of vss ripple reads about
+       68 uV at the input
+     - None yet. A cascode on pair A's drains with its gate bootstrapped
+       to pair A's source would hold the pair's drain-source voltage and
+       its drain tracks at the common mode. It changes the DDA's headroom
+       at both ends of the input range and needs its own review.
+     - ground_rejection, open in ``signoff/pending``.
+   * - G2
+     - In the repaired core the right column's rings, the tap strip under
+       the channel and the transmission gate's ring reached vss only
+       through the substrate, because the vss bus stopped 0.6 um short of
+       the ring's metal 1. DRC and LVS passed, since the extraction
+       merges every p+ tap onto the substrate.
+     - silicon (ties at the end of a resistive path)
+     - A via onto the follower's vss track and the bus run into the
+       ring's metal 1.
+     - the layout picture; no check sees it.

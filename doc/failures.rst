@@ -163,6 +163,26 @@ corner.
    Fix: one 0.42/0.5 switch finger a unit on each side. Every bit node then
    lies within 0.02 mV of the others.
 
+1.23 Bias outputs 9.6% low at tt and 13.4% at ss_cold
+   Cause: the ip2, pgate and idac sinks were 4/8 units against a reference
+   built from 16/16 units, and the narrow-width effect at W = 4 um made
+   them carry less. A 4/16 stack still fell 6 to 12% short, and single
+   16/16 references read 5 to 10% high on deeper output stacks.
+   Fix: every sink is a stack of the reference's own 16/16 unit, at least
+   two deep. ``signoff sim`` of bias_currents at every corner then read
+   within 1.1% of the design values into the real core and DAC. The
+   folding branches returned to their designed 1.19 uA and the channel
+   to 24.8 uW at tt.
+
+1.24 Ground rejection 41.5 dB against 70 dB
+   Cause: Vpn is held only by capacitance above the high-pass corner, and
+   it follows every node that stays on vss when vss moves against the
+   body: 19.6 fF of vss wiring, 35 fF of gate track over pair A's trim_a
+   drain strips, and pair A's source, which lags the input common mode
+   because the drains stay on vss (design review G1).
+   Fix: open. The vss guards brought vpn to vss to 3.1 fF and the figure
+   to 43.4 dB at tt; the schematic core alone reads 51.1 dB.
+
 2. Testbenches
 --------------
 
@@ -240,6 +260,37 @@ corner.
    Fix: the ladder's own configuration extracts resistance. The first
    layout then read 0.0126 dB at tt, mostly from two-cut via stubs on the
    vref and s3 links, and stacked via arrays there brought it to 0.0093 dB.
+
+2.13 Leaf rows that could not fail
+   Cause: bias_currents and ladder_ratios compared each extraction with a
+   renamed copy of its own schematic, so a slip made in both views read
+   as clean (a doubled sink 0.83%, a tap moved 0.013 dB), and decode_pins
+   drove words in which trim bit k equalled bits k+2 and k+4.
+   Fix: both rows hold design values, and decode_pins drives seven words
+   in which every input has a pattern of its own. Each leaf now carries a
+   planted slip that its own row catches.
+
+2.14 A tap moved in the ladder's layout alone failed LVS
+   Cause: netgen merges each section's series units and compares their
+   length, so tap0 drawn one unit low read L = 51 against 68 um.
+   Fix: the planted slip moves tap0 in the layout and in the committed
+   netlist together, where LVS matches and only ladder_ratios sees it
+   (1.16 dB).
+
+2.15 Centroid figures refused by signoff
+   Cause: a command bench must read ``$SIGNOFF_NETLIST``, and the first
+   centroid script read only the GDS.
+   Fix: the script counts every model's devices in the GDS it reads
+   against that netlist and stops if they differ, so its figures are
+   those of the layout signed off.
+
+2.16 Trim DAC reference units found floating by the centroid count
+   Cause: when the units became single fingers, each gate rail started at
+   its first gate, east of that unit's drain strip, and nine reference
+   drains were left unconnected. The centroid script found 31 reference
+   units instead of 40.
+   Fix: each rail starts over its first unit's drain strip; the count is
+   40 and DRC and LVS pass.
 
 3. Model and control logic
 --------------------------
@@ -335,3 +386,34 @@ corner.
 4.9 trim_a and trim_b unequal in the trim DAC
    Cause: trim_a ran beside bit 5's node track, 42 fF against 39 fF.
    Fix: vdd shield tracks outside the pair and equal stub heights.
+
+4.10 Antenna ratios of 1308 and 728 on switch gates
+   Cause: the fsb gate of the transmission gate hung on one 114 um metal 2
+   track to its pin, and two DAC steering gates on about 212 um of metal
+   2 each. signoff runs no antenna rules.
+   Fix: a short metal 2 stub with a metal 3 hop beside each gate, so the
+   long run reaches the gate only through metal 3. ``make antenna`` reads
+   zero violations on every leaf.
+
+4.11 Vpn to vss held at 19.6 fF under plain shields
+   Cause: Magic gives the fringe of any edge with no neighbour on its own
+   layer within about 8 um to the substrate, even over an unbroken
+   shield: a 40 um metal 4 wire over a full metal 3 plate read 1.22 fF to
+   the substrate, and 0.03 fF with lines beside it on its own layer.
+   Fix: a vref metal 2 plate under the channel, vref and tail_a lines
+   beside every vpn reach and strap, and the vss spine out of the
+   channel: 3.1 fF. About 2.1 fF of the old figure, at pair A's gates and
+   the MIM straps, is screened in silicon by the wells and the bottom
+   plate.
+
+4.12 Core rings joined to vss only through the substrate
+   Cause: the vss bus stopped 0.6 um short of the ring's metal 1, and the
+   extraction merges every p+ tap onto the substrate node, so LVS passed.
+   Fix: a via onto the follower's vss track and the bus run into the
+   ring's metal 1 (design review G2).
+
+4.13 Trim DAC bit 0 half a column off the centre
+   Cause: eight columns leave no place on the array's centre, so bit 0's
+   one unit sat 10.1 um from the reference's centroid.
+   Fix: fifteen rows of seven single-finger units, bit 0 on the centre;
+   every bit's centroid then coincides with the reference's.
