@@ -17,14 +17,12 @@ all: build
 
 # ------------------------------------------------------------------------
 # generated netlists, rebuilt for sign-off to compare with the committed
-# ones, every leaf's GDS and the renamed schematic copies
+# ones, and every leaf's GDS
 # ------------------------------------------------------------------------
 GENERATED := biavel_ladder biavel_trimdac
-LEAVES    := biavel_core biavel_bias biavel_ladder biavel_trimdac biavel_decode
 LAYOUTS   := $(patsubst layout/%.tcl,%,$(wildcard layout/biavel_*.tcl))
 
-build: $(GENERATED:%=$(BUILD)/gen/%.spice) $(LAYOUTS:%=$(BUILD)/layout/%.gds) \
-       $(LEAVES:%=$(BUILD)/gen/%_schematic.spice)
+build: $(GENERATED:%=$(BUILD)/gen/%.spice) $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
 $(BUILD)/gen/biavel_ladder.spice: scripts/gen_ladder.tcl
 	mkdir -p $(dir $@)
@@ -33,12 +31,6 @@ $(BUILD)/gen/biavel_ladder.spice: scripts/gen_ladder.tcl
 $(BUILD)/gen/biavel_trimdac.spice: scripts/gen_trimdac.tcl
 	mkdir -p $(dir $@)
 	tclsh scripts/gen_trimdac.tcl $@
-
-# each leaf's schematic under renamed subcircuits, for the benches that
-# hold it beside the extracted leaf
-$(BUILD)/gen/%_schematic.spice: spice/%.spice scripts/schematic_copy.tcl
-	mkdir -p $(dir $@)
-	tclsh scripts/schematic_copy.tcl $< $@
 
 # ------------------------------------------------------------------------
 # the channel at typical
