@@ -5,6 +5,12 @@ biavel hpcorner: lowest high-pass corner, vb at the end of its range
 .include channel_blocks.spice
 .include channel_fixture.spice
 
+* At vb = 0 the replica sink is off and vg rises to within a few mV of ls,
+* far from the fixture's typical levels. Without a guess there the
+* operating point at ss_cold failed outright, gmin and source stepping
+* included, once the trim DAC was redrawn.
+.nodeset v(xdut.xcore.vg)={vref+0.5}
+
 .control
 op
 let vpp_vpn_uv = (v(elec) - v(xdut.xcore.vpn)) * 1e6
