@@ -292,6 +292,15 @@ corner.
    Fix: each rail starts over its first unit's drain strip; the count is
    40 and DRC and LVS pass.
 
+2.17 Lowest-corner operating point lost at ss_cold
+   Cause: with vb at 0 the replica sink is off and vg rises to within a
+   few mV of ls, far from the fixture's typical levels. Once the trim DAC
+   was redrawn, the hpcorner bench's operating point at ss_cold failed
+   outright, gmin and source stepping included, and the run spent nine
+   minutes before it gave no figure.
+   Fix: the bench guesses vg at vref + 0.5 V. ``signoff sim`` then read
+   0.00038 Hz at ss_cold in 30 s, and tt and ff_hot converge directly.
+
 3. Model and control logic
 --------------------------
 
