@@ -7,22 +7,6 @@
 # signoff runs no antenna rules, so each leaf is flattened, extracted and
 # checked with Magic's antennacheck against the kit's ratios.
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tests tally.tcl]
-
-if {[llength $argv] < 2} {
-    puts stderr "usage: tclsh scripts/antenna.tcl output_folder leaf.gds ?leaf.gds ...?"
-    exit 2
-}
-set output [file normalize [lindex $argv 0]]
-set layouts [lrange $argv 1 end]
-
-if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-    puts stderr "antenna: PDK_ROOT is not set"
-    exit 2
-}
-set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-
 # ------------------------------------------------------------------------
 # one leaf
 # ------------------------------------------------------------------------
@@ -69,6 +53,30 @@ proc start_leaf {layout} {
     return $pipe
 }
 
+# The log and the flat extraction give {ok detail violations lines}: the
+# check must have finished, and every feedback entry left must be a
+# violation that was read. Lines are what is printed for a judged leaf.
+proc judge_leaf {cell text extraction} {
+    set devices [llength [regexp -all -inline -line {^device } $extraction]]
+    if {$devices == 0} {
+        return [list 0 "no devices extracted from $cell" {} {}]
+    }
+    if {[string first "antennacheck finished." $text] < 0 ||
+        ![regexp -line {^antenna feedback: (\d+)$} $text -> feedback]} {
+        return [list 0 "the check did not finish" {} {}]
+    }
+    set ratios [regexp -all -inline -line {^Effective antenna ratio .*$} $text]
+    set violations [llength [regexp -all -inline -line {^Antenna violation detected} $text]]
+    if {$violations == 0 && $feedback > 0} {
+        return [list 0 "$feedback feedback entries but no violation read" {} {}]
+    }
+    set lines [list "$cell: $devices devices, $violations antenna violations"]
+    foreach ratio $ratios {
+        lappend lines "    $ratio"
+    }
+    return [list [expr {$violations == 0}] "$violations violations" $violations $lines]
+}
+
 proc read_leaf {layout pipe} {
     global output
     set cell [file rootname [file tail $layout]]
@@ -85,34 +93,41 @@ proc read_leaf {layout pipe} {
     set text [read $handle]
     close $handle
     set extraction [file join $folder ${cell}_flat.ext]
-    set devices 0
+    set extraction_text ""
     if {[file readable $extraction]} {
         set handle [open $extraction]
-        set devices [llength [regexp -all -inline -line {^device } [read $handle]]]
+        set extraction_text [read $handle]
         close $handle
     }
-    if {$devices == 0} {
-        return [list 0 "no devices extracted from $cell; see $log"]
+    lassign [judge_leaf $cell $text $extraction_text] ok detail violations lines
+    foreach line $lines {
+        puts $line
     }
-    if {[string first "antennacheck finished." $text] < 0 ||
-        ![regexp -line {^antenna feedback: (\d+)$} $text -> feedback]} {
-        return [list 0 "the check did not finish; see $log"]
-    }
-    set ratios [regexp -all -inline -line {^Effective antenna ratio .*$} $text]
-    set violations [llength [regexp -all -inline -line {^Antenna violation detected} $text]]
-    if {$violations == 0 && $feedback > 0} {
-        return [list 0 "$feedback feedback entries but no violation read; see $log"]
-    }
-    puts "$cell: $devices devices, $violations antenna violations"
-    foreach ratio $ratios {
-        puts "    $ratio"
-    }
-    return [list [expr {$violations == 0}] "$violations violations; see $log"]
+    return [list $ok "$detail; see $log"]
 }
 
 # ------------------------------------------------------------------------
 # every leaf
 # ------------------------------------------------------------------------
+# The tests source this file for judge_leaf alone.
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests tally.tcl]
+
+if {[llength $argv] < 2} {
+    puts stderr "usage: tclsh scripts/antenna.tcl output_folder leaf.gds ?leaf.gds ...?"
+    exit 2
+}
+set output [file normalize [lindex $argv 0]]
+set layouts [lrange $argv 1 end]
+
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    puts stderr "antenna: PDK_ROOT is not set"
+    exit 2
+}
+set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+
 set pipes [lmap layout $layouts {start_leaf $layout}]
 foreach layout $layouts pipe $pipes {
     lassign [read_leaf $layout $pipe] ok detail

@@ -4,6 +4,8 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 #     scripts/core_probes.tcl < /dev/null       (from the project's root)
 
+source [file join [file dirname [file normalize [info script]]] netlist_caps.tcl]
+
 set gds_path [file normalize build/layout/biavel_core.gds]
 set work_dir [file normalize build/probes]
 
@@ -37,39 +39,6 @@ proc extract_copy {name} {
     ext2spice -o $name.spice
     if {![file exists $name.spice]} {error "$name: no netlist written"}
     return [read_netlist $name.spice]
-}
-
-# Wire capacitance between each pair of nodes in fF, and the plates of
-# every MIM unit whose bottom plate is vref.
-proc read_netlist {path} {
-    set scale {a 1e-3 f 1 p 1e3 n 1e6}
-    set caps   [dict create]
-    set plates {}
-    set file [open $path]
-    foreach line [split [read $file] \n] {
-        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([afpn]?)} $line - a b value unit]} {
-            if {$unit eq ""} {
-                set femto [expr {$value * 1e15}]
-            } else {
-                set femto [expr {$value * [dict get $scale $unit]}]
-            }
-            set key [lsort [list $a $b]]
-            if {![dict exists $caps $key]} {dict set caps $key 0.0}
-            dict set caps $key [expr {[dict get $caps $key] + $femto}]
-        } elseif {[regexp {^X\S*\s+(\S+)\s+vref\s+sky130_fd_pr__cap_mim_m3_1\s} $line - top]} {
-            lappend plates $top
-        }
-    }
-    close $file
-    if {[dict size $caps] == 0} {error "$path: no capacitors read"}
-    return [list $caps $plates]
-}
-
-proc coupling {netlist a b} {
-    set caps [lindex $netlist 0]
-    set key [lsort [list $a $b]]
-    if {![dict exists $caps $key]} {error "no capacitance between $a and $b"}
-    return [dict get $caps $key]
 }
 
 # Figures are printed only once every one of them has been read.
