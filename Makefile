@@ -47,6 +47,9 @@ test: build
 	python3 tests/run.py                || status=1; \
 	tclsh tests/test_noise_rank.tcl     || status=1; \
 	tclsh tests/test_model_extract.tcl  || status=1; \
+	tclsh tests/test_centroids.tcl      || status=1; \
+	tclsh tests/test_antenna.tcl        || status=1; \
+	tclsh tests/test_probes.tcl         || status=1; \
 	$(MAKE) --no-print-directory antenna || status=1; \
 	exit $$status
 

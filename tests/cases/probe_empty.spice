@@ -1,0 +1,3 @@
+* biavel_core, extracted by Magic
+.subckt biavel_core vpn vref vss
+.ends
