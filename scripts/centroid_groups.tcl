@@ -284,9 +284,24 @@ proc ladder_figures {devices} {
         set tap($index) [only_net [pick $devices gate sel$index] terminals {vnp}]
         lappend ends $tap($index)
     }
+    # Parallel chains between the same two taps make one section, and a
+    # group that does not join exactly two of them is a wiring fault.
     foreach group [components $units $ends] {
         set touched [lsort [touched_nets $group $ends]]
-        set section($touched) $group
+        if {[llength $touched] != 2} {
+            error "[llength $group] units join [llength $touched] taps or ends: $touched"
+        }
+        lappend section($touched) {*}$group
+    }
+    set expected {}
+    foreach {name low high} [list a vref $tap(3) b $tap(3) $tap(2) c $tap(2) $tap(1) \
+                                   d $tap(1) $tap(0) top $tap(0) out] {
+        lappend expected [lsort [list $low $high]]
+    }
+    foreach key [array names section] {
+        if {$key ni $expected} {
+            error "[llength $section($key)] units join [join $key { and }], which no section does"
+        }
     }
     foreach {name low high} [list a vref $tap(3) b $tap(3) $tap(2) c $tap(2) $tap(1) \
                                    d $tap(1) $tap(0) top $tap(0) out] {

@@ -114,6 +114,11 @@ set ladder {section_a_um 0.0 section_b_um 2.0 section_c_um 0.0 section_d_um 4.0 
 check_figures "ladder: each section" {ladder_figures [devices centroid_ladder.txt]} $ladder
 check_figures "ladder: table reversed" \
     {ladder_figures [matched_devices [lreverse [read_table [case centroid_ladder.txt]]]]} $ladder
+set records [read_table [case centroid_ladder.txt]]
+set bypass [concat $records [list [record sky130_fd_pr__res_high_po_2p85 0.0 8.0 {vss body tap2 tap0} 4.0 0]]]
+check_error "ladder: a unit from tap2 to tap0" {ladder_figures [matched_devices $bypass]} "*units join*which no section does"
+set across [concat $records [list [record sky130_fd_pr__res_high_po_2p85 0.0 8.0 {vss body mid_c tap0} 4.0 0]]]
+check_error "ladder: a unit from a section to a third tap" {ladder_figures [matched_devices $across]} "*units join 3 taps*"
 
 # ------------------------------------------------------------------------
 # core
