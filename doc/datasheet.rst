@@ -46,8 +46,11 @@ below is simulated from their extracted layouts, with capacitance only.
 The wires between the leaves keep estimates of 20 to 30 fF each until the
 channel is assembled as one macro (section 9). The drawn core is shown
 below. A metal 5 sheet on vref covers the MIM array, the vpn spine and its
-branches, the transmission gate, the pseudo-resistors and pair A, and fs
-and fsb leave at the right edge, 78 um or more from any Vpn conductor.
+branches, the transmission gate, the pseudo-resistors and pair A, and vref
+guard lines run beside every vpn wire outside the wells. fs and fsb climb
+to metal 3 beside their gates and leave at the right edge. Past the
+transmission gate's own row they run 30 um or more from any Vpn
+conductor.
 
 .. image:: biavel_core_layout.png
 
@@ -228,9 +231,9 @@ Every row of the sign-off is listed below with its limit, its worst
 figure and the corner or sample where that figure falls. The Source column
 says whether a figure comes from the transistors with every leaf extracted
 ("extracted"), from the real-number model against those transistors
-("model"), or from the control logic's RTL and its routed netlist ("RTL"
-and "routed"). Rows marked as project rows are the project's own. The runs
-are named in section 4.4.
+("model"), from the control logic's RTL and its routed netlist ("RTL" and
+"routed"), or from the drawing itself ("layout"). Rows marked as project
+rows are the project's own. The runs are named in section 4.4.
 
 .. list-table::
    :header-rows: 1
@@ -245,79 +248,79 @@ are named in section 4.4.
    * - Gain error at 40 Hz, 35.5 dB
      - ±0.5 dB
      - −0.141 dB
-     - ff_hot (tt −0.002, ss_cold +0.135)
+     - ff_hot (tt −0.006, ss_cold +0.131)
      - extracted
      - biavel, gain
    * - Gain error at 40 Hz, 41.5 dB
      - ±0.5 dB
-     - −0.159 dB
-     - ff_hot (tt −0.022, ss_cold +0.115)
+     - −0.161 dB
+     - ff_hot (tt −0.024, ss_cold +0.112)
      - extracted
      - biavel, gain
    * - Gain error at 40 Hz, 47.6 dB
      - ±0.5 dB
-     - −0.165 dB
-     - ff_hot (tt −0.030, ss_cold +0.111)
+     - −0.168 dB
+     - ff_hot (tt −0.030, ss_cold +0.107)
      - extracted
      - biavel, gain
    * - Gain error at 40 Hz, 53.6 dB
      - ±0.5 dB
-     - −0.160 dB
-     - ff_hot (tt −0.014, ss_cold +0.124)
+     - −0.162 dB
+     - ff_hot (tt −0.017, ss_cold +0.122)
      - extracted
      - biavel, gain
    * - Gain error at 40 Hz, every word, 10 seeds (project rows)
      - ±0.5 dB
-     - −0.084 dB
-     - 41.5 dB, tt, seed 9
+     - −0.073 dB
+     - 41.5 dB, tt, seed 10
      - extracted
      - biavel, gain
    * - Upper −3 dB corner, 47.6 dB
      - ≥ 1000 Hz
-     - 5307 Hz
-     - ss_cold (tt 5628, ff_hot 5810)
+     - 5329 Hz
+     - ss_cold (tt 5638, ff_hot 5812)
      - extracted
      - biavel, gain
    * - Offset after trim, 27 C, 30 seeds
      - ±120 uV
-     - +60.0 uV
-     - tt, seed 14
+     - −59.2 uV
+     - tt, seed 28
      - extracted
      - biavel, trim
    * - Offset at 0 C and 70 C, code from 27 C, 30 seeds
      - ±500 uV
-     - +155.7 uV
-     - 70 C, seed 13 (0 C: +97.0 uV)
+     - +122.5 uV
+     - 70 C, seed 13 (0 C: +90.8 uV)
      - extracted
      - biavel, trim
    * - Offset before trim, sigma of 30 seeds
      - reported
-     - 486 uV
+     - 492 uV
      - tt
      - extracted
      - biavel, trim
    * - Output shift 100 ms after a +300 mV step, 10 seeds
      - ±60 mV
-     - +1.07 mV
-     - ff_hot, seed 2 (tt +0.89, ss_cold +0.98)
+     - +0.83 mV
+     - ff_hot, seed 2 (tt +0.68, ss_cold +0.78)
      - extracted
      - biavel, step
    * - Output shift 100 ms after a −300 mV step, 10 seeds
      - ±60 mV
-     - +1.19 mV
-     - ss_cold, seed 9 (tt +1.17, ff_hot −1.14)
+     - −1.39 mV
+     - ff_hot, seed 7 (tt +0.98, ss_cold +1.01)
      - extracted
      - biavel, step
    * - Input-referred noise, 1 Hz to 1 kHz, 0.1 Hz corner
      - ≤ 8 uVrms
-     - 7.24 uVrms
-     - ff_hot (tt 6.37, ss_cold 5.73)
+     - 7.26 uVrms
+     - ff_hot (tt 6.40, ss_cold 5.79)
      - extracted
      - biavel, noise
    * - Noise, stretch goal
      - ≤ 6 uVrms
-     - 7.24 uVrms, missed
-     - ff_hot; tt 6.37 also over
+     - 7.26 uVrms, missed
+     - ff_hot; tt 6.40 also over
      - extracted
      - biavel, noise
    * - Lowest high-pass corner, stretch goal
@@ -328,44 +331,50 @@ are named in section 4.4.
      - biavel, hpcorner
    * - Lowest high-pass corner, every corner (project row)
      - ≤ 0.1 Hz
-     - 0.069 Hz
-     - ff_hot (tt 0.00059, ss_cold 0.000050)
+     - 0.068 Hz
+     - ff_hot (tt 0.00059, ss_cold 0.00038)
      - extracted
      - biavel, hpcorner
    * - Loop phase margin, 35.5 dB, 5 pF
      - ≥ 55 deg
-     - 75.6 deg
-     - ss_cold (tt 76.3, ff_hot 77.3)
+     - 76.5 deg
+     - ss_cold (tt 77.1, ff_hot 77.7)
      - extracted
      - biavel, loop
    * - Supply power, bias current excluded
      - ≤ 27 uW
-     - 23.19 uW
+     - 24.78 uW
      - tt
      - extracted
      - biavel, power
    * - Output against vref after a supply ramp
      - ±60 mV
-     - −4.60 mV
-     - ff_hot (tt −2.19, ss_cold −0.87)
+     - −5.17 mV
+     - ff_hot (tt −2.44, ss_cold −0.71)
      - extracted
      - biavel, startup
    * - Transient gain error on ±300 mV, every word, typical
      - ±0.5 dB
-     - −0.065 dB
+     - +0.099 dB
      - tt
      - extracted
      - biavel, function
    * - Transient gain error on ±300 mV, every word, corners
      - ±0.5 dB
-     - −0.196 dB
-     - ff_hot (ss_cold +0.150)
+     - −0.199 dB
+     - ff_hot (ss_cold +0.148)
      - extracted
      - biavel, function
+   * - Ground rejection, 50 Hz and 1 kHz, 35.5 dB (project row)
+     - ≥ 70 dB
+     - 42.1 dB, missed
+     - ff_hot (tt 43.4, ss_cold 44.4)
+     - extracted
+     - biavel, ground
    * - Model against transistors, offset at 64 codes
      - ≤ 50 uV
-     - 2.54 uV
-     - ff_hot (tt 2.39, ss_cold 2.10)
+     - 2.78 uV
+     - ff_hot (tt 2.38, ss_cold 2.10)
      - model
      - biavel, model
    * - Failed checks of the control testbench
@@ -406,47 +415,71 @@ are named in section 4.4.
      - biavel, flow
    * - Phase margin, core as drawn
      - ≥ 55 deg
-     - 77.2 deg
-     - ss_cold (tt 78.0, ff_hot 78.9)
+     - 78.2 deg
+     - ss_cold (tt 78.8, ff_hot 79.3)
      - extracted
      - biavel_core, loop
    * - Gain error, four words, core as drawn
      - ±0.5 dB
-     - −0.170 dB
-     - ff_hot, 47.6 dB (ss_cold +0.136)
+     - −0.168 dB
+     - ff_hot, 47.6 dB (ss_cold +0.132)
      - extracted
      - biavel_core, gain
    * - Noise, core as drawn
      - ≤ 8 uVrms
-     - 7.24 uVrms
+     - 7.26 uVrms
      - ff_hot
      - extracted
      - biavel_core, noise
-   * - Bias output currents against the schematic (project row)
+   * - Centroid offset of the core's matched groups (project row)
+     - ≤ 0.5 um
+     - 0 um
+     - pairs, tails, mirror and cascodes
+     - layout
+     - biavel_core, centroids
+   * - Bias output currents against their design values (project row)
      - ≤ 5%
-     - 0.83%
-     - ss_cold, ip1 (tt 0.47, ff_hot 0.13)
+     - 1.11%
+     - ss_cold, idac (tt 0.60, ff_hot 0.70)
      - extracted
      - biavel_bias, bias_currents
-   * - Ladder tap ratios against the schematic (project row)
+   * - Ladder tap ratios against the gain words' needs (project row)
      - ≤ 0.05 dB
-     - 0.0106 dB
-     - ff_hot (tt 0.0093, ss_cold 0.0083)
+     - 0.0163 dB
+     - ff_hot (tt 0.0153, ss_cold 0.0143)
      - extracted with resistance
      - biavel_ladder, ladder_ratios
+   * - Centroid offset of the ladder's sections (project row)
+     - ≤ 0.5 um
+     - 0 um
+     - every section
+     - layout
+     - biavel_ladder, centroids
    * - Trim span from mid-scale to code 63 (project row)
      - ≥ +3 mV
-     - +3.49 mV
-     - ss_cold (tt +3.88, ff_hot +4.46)
+     - +3.67 mV
+     - ss_cold (tt +3.94, ff_hot +4.35)
      - extracted DAC
      - biavel_trimdac, span
    * - Trim span from mid-scale to code 0 (project row)
      - ≤ −3 mV
-     - −3.60 mV
-     - ss_cold (tt −4.00, ff_hot −4.61)
+     - −3.79 mV
+     - ss_cold (tt −4.06, ff_hot −4.49)
      - extracted DAC
      - biavel_trimdac, span
-   * - Decode outputs off their level, four words (project row)
+   * - Trim step, average over 63 codes (project row)
+     - ≥ 100 uV
+     - 118.5 uV
+     - ss_cold (tt 127.0, ff_hot 140.4)
+     - extracted DAC
+     - biavel_trimdac, span
+   * - Centroid offset of each trim DAC bit from the reference (project row)
+     - ≤ 0.5 um
+     - 0 um
+     - every bit
+     - layout
+     - biavel_trimdac, centroids
+   * - Decode outputs off their level, seven words (project row)
      - 0
      - 0
      - every corner
@@ -455,19 +488,42 @@ are named in section 4.4.
    * - DRC errors and LVS of every drawn leaf
      - 0, match
      - 0, match
-     - core 75 devices, bias 44, ladder 645, trim DAC 232, decode 74
+     - core 75 devices, bias 57, ladder 645, trim DAC 232, decode 74
      - layout
      - each leaf, drc and lvs
+   * - Antenna violations of every drawn leaf (project check)
+     - 0
+     - 0
+     - Magic's antennacheck, every leaf
+     - layout
+     - make antenna
 
 The bias, ladder, trim DAC and decode rows run on that leaf alone, with the
-rest of the channel, where a bench needs it, from its schematic. The trim
-span divides the output shift at the 35.5 dB word by the 40 Hz gain
-measured in the same run.
+rest of the channel, where a bench needs it, from its schematic. The bias
+row loads each output with the diode that it feeds in the core or the DAC,
+and holds it to ibias/2 (ibias/20 for the DAC). The trim span divides the
+output shift at the 35.5 dB word by the 40 Hz gain measured in the same
+run. The centroid rows take every gate or resistor body from the drawn
+GDS and group the devices by their nets (``scripts/centroids.tcl``),
+because the kit's mismatch draw has no position and the sampled gain rows
+cannot see placement. signoff runs no antenna rules, so ``make antenna``
+runs Magic's antenna check on every leaf in CI.
+
+The ground-rejection row is missed by 28 dB and stands in
+``signoff/pending``. Vpn is held only by its capacitance above the
+high-pass corner, so it follows every node that stays on vss when vss
+moves against the body: 3.1 fF of vss wiring, about 35 fF of gate track
+over pair A's drain strips, and pair A's source, which lags the input
+common mode by the pair's finite intrinsic gain. 10 mV of vss ripple reads
+about 78 uV at the input at ff_hot. The fix, a cascode on pair A's drains
+bootstrapped to its source, changes the DDA and awaits its own review
+(design review G1).
 
 4.2 Further figures
 ~~~~~~~~~~~~~~~~~~~
 
-The figures below carry no limit. They come from the same runs.
+The figures below carry no limit. They come from the same runs, but for
+the probe figures, which ``make probes`` printed from the same drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -477,55 +533,64 @@ The figures below carry no limit. They come from the same runs.
      - Value
      - Where
    * - Model gain against transistors, 40 Hz, every word
-     - within 0.015 dB
-     - 53.6 dB, ff_hot (53.455 against 53.440 dB)
+     - within 0.019 dB
+     - 53.6 dB, ff_hot (53.460 against 53.441 dB)
    * - Model upper corner against transistors, every word
-     - −4.8% to +0.6%
-     - 35.5 dB at ss_cold (26.69 against 28.05 kHz)
+     - −4.2% to +0.6%
+     - 35.5 dB at ss_cold (26.46 against 27.61 kHz)
    * - Model high-pass corner against transistors, vb for 1 Hz
      - within 0.03%
-     - tt (0.9992 against 0.9989 Hz)
+     - tt (0.9997 against 0.9994 Hz)
    * - Offset in Icarus against Verilator, 64 codes
      - 0 uV
      - every corner
-   * - Trim step, no mismatch
-     - 125.1, 112.5, 144.0 uV
-     - tt, ss_cold, ff_hot (span over 63 steps)
    * - Open-loop gain A0
-     - 104.8, 105.4, 105.2 dB
+     - 105.3, 105.9, 105.9 dB
      - tt, ss_cold, ff_hot
    * - Loop crossover, 35.5 dB
-     - 21.2, 19.8, 22.0 kHz
+     - 21.3, 20.0, 22.0 kHz
      - tt, ss_cold, ff_hot
    * - Upper −3 dB corner at 35.5, 41.5, 47.6, 53.6 dB
-     - 29.1, 12.2, 5.63, 2.73 kHz
+     - 28.7, 12.2, 5.64, 2.74 kHz
      - tt
    * - Whole resistance at Vpn, 0.1 Hz corner
-     - 1.34e11, 1.23e11, 1.48e11 ohm
+     - 1.34e11, 1.22e11, 1.47e11 ohm
      - tt, ss_cold, ff_hot
    * - Whole capacitance at Vpn
-     - 11.84, 12.98, 10.79 pF
+     - 11.85, 12.99, 10.80 pF
      - tt, ss_cold, ff_hot
    * - Noise parts at tt: .noise and the pseudo-resistors' 4kTR
-     - 3.14 and 5.53 uVrms
+     - 3.22 and 5.53 uVrms
      - tt
    * - Passband loss at Vpn (elec - Vpn over the source, 40 Hz)
-     - −1.38, −1.21, −1.61 dB
+     - −1.39, −1.22, −1.61 dB
      - tt, ss_cold, ff_hot
    * - Output swing at 53.6 dB, trim at either end
-     - 3.7 mV to 1.788 V
+     - 3.8 mV to 1.788 V
      - tt
+   * - Bias outputs ip1, ip2, in1, in2 (design 500 nA) and idac (design 50 nA)
+     - 497.9, 500.1, 500.0, 500.0 and 50.30 nA
+     - tt, extracted block into the core and DAC (ss_cold 499.4 to 500.0 and 50.56 nA)
    * - Extracted wire capacitance, vpn to vref
-     - 127 fF, of which about 12 fF is the MIM top-plate straps that Magic counts over the plates
-     - core as drawn
+     - 150.6 fF, of which 62.1 fF is the vref sheet's real coupling and 31.5 fF the false count that Magic adds for the metal 4 straps over the MIM top plates (area and edge terms)
+     - core as drawn, ``make probes``
+   * - Extracted wire capacitance, vpn to vss
+     - 3.1 fF
+     - core as drawn, ``make probes``
    * - Extracted wire capacitance, fs and fsb to vpn
-     - 0.084 and 0.037 fF
-     - core as drawn
+     - 0.061 and 0.048 fF
+     - core as drawn, ``make probes``
    * - Extracted wire capacitance, vdd to vpn
      - none
      - core as drawn
+   * - Minimum metal 4 and metal 5 wire beside pair A's vpn gate tracks, to vpn
+     - 1.08 and 1.19 fF over 66 um, 1.17 and 1.22 fF over 75 um
+     - core as drawn, ``make probes`` (metal 5 with the sheet removed)
+   * - Minimum metal 4 and metal 5 wire along the transmission gate's row, to vpn
+     - 0.35 and 0.34 fF over 46 um
+     - core as drawn, ``make probes``
    * - Leaf areas, core, bias, ladder, trim DAC, decode
-     - 108834, 20602, 60046, 31768, 1314 um2
+     - 108834, 36971, 60046, 32776, 1314 um2
      - layout
    * - Routed control block
      - 89 cells after synthesis (930 um2), a 70 um square die
@@ -563,33 +628,40 @@ below, from the gain and noise benches and the model bench.
 4.4 Runs
 ~~~~~~~~
 
-Every figure in this section comes from one CI run of commit e1f1614 on
-2026-12-25, on a clean clone with an empty HOME (``.ci/run``, 27 min 0 s
-on 8 cores, "82 passed, 0 failed"). Each run below is
-``signoff run signoff/NAME.toml`` of that CI run, and each ended SIGNOFF
-PASS: "biavel" (the channel, every leaf from its Magic extraction), and
+Every figure in this section comes from one CI run of commit ff42d9d on
+2026-12-25, on a clean clone with an empty HOME (``.ci/run``, 28 min 28 s
+on 8 cores, "87 passed, 0 failed"). Each run below is
+``signoff run signoff/NAME.toml`` of that CI run: "biavel" (the channel,
+every leaf from its Magic extraction) ended SIGNOFF OPEN, with only the
+ground-rejection row open and listed in ``signoff/pending``, and
 "biavel_core", "biavel_bias", "biavel_ladder", "biavel_trimdac" and
-"biavel_decode", each leaf on its own. The extractions hold capacitance
-only, except the ladder's own run, which extracts wire resistance too.
-The sampled rows give the worst of their seeds. The pre-trim sigma of
-486 uV is drawn from other random numbers than the 352 uV of earlier runs,
-because the extracted periphery changes the count and order of the
-devices that each seed's draws fall on.
+"biavel_decode", each leaf on its own, ended SIGNOFF PASS. The extractions
+hold capacitance only, except the ladder's own run, which extracts wire
+resistance too. The sampled rows give the worst of their seeds. The
+pre-trim sigma of 492 uV is drawn from other random numbers than the
+486 uV of the run of e1f1614, because the redrawn bias block and trim DAC
+change the count and order of the devices that each seed's draws fall on.
 
-Every planted fault was caught. The Miller capacitor wired to vss in the
-core's layout script and schematic took the phase margin to −74.5 deg at
-ss_cold. The exchanged gain words, planted in the decode's layout script
-and schematic, read +6.21 dB on the 41.5 dB row at ss_cold. Trim bit 3
-decoded from the trim4 pin parted the model from the channel by 1113 uV
-at ff_hot. The settle hold one cycle short failed 26 checks of the control
-testbench, and the exchanged pair A drains failed the core's LVS.
+Every planted fault was caught. In the channel's run, the Miller
+capacitor wired to vss in the core's layout script and schematic took the
+phase margin to −71.5 deg at ss_cold, the exchanged gain words read
++6.21 dB on the 41.5 dB row at ss_cold, trim bit 3 decoded from the trim4
+pin parted the model from the channel by 1086 uV at ff_hot, and the settle
+hold one cycle short failed 26 checks of the control testbench. In the
+leaves' own runs, the exchanged pair A drains failed the core's LVS, the
+mirror row drawn in the wrong order read 127.6 um on the core's centroid
+row, the doubled ip2 sink read 99.5% on bias_currents, tap0 drawn one unit
+low read 1.16 dB on ladder_ratios, the 61-unit DAC reference left a span
+of +2.41 mV at ss_cold, and trim bit 3 taken from trim5 put 8 decode
+outputs off their level.
 
 5. Typical curves
 -----------------
 
 The curves below are drawn by ``scripts/datasheet_curves.tcl`` (``make
 curves``) at tt with every leaf extracted, from a model bench run of its
-own at tt. They were made at commit a3c4d9b.
+own at tt. They were made at commit 714e010, whose circuits and layouts
+are those of ff42d9d.
 
 The gain against frequency at the four words, with vb set for a 1 Hz
 corner, and at 35.5 dB with vb set for a 0.1 Hz corner, is shown below.
@@ -629,9 +701,9 @@ gain measured in the same run at the chosen code.
 
 ``trim/biavel_trim.py`` carries out this procedure on ngspice operating
 points for each mismatch sample, as the ``trim`` bench of the sign-off,
-and drives the channel's trim pins directly. One trim step is about 125 uV
-at the electrode at tt and 112 uV at ss_cold, where it is smallest, and
-the trim spans -4.00 mV to +3.88 mV at tt without mismatch (section 4.1).
+and drives the channel's trim pins directly. One trim step is about 127 uV
+at the electrode at tt and 118.5 uV at ss_cold, where it is smallest, and
+the trim spans -4.06 mV to +3.94 mV at tt without mismatch (section 4.1).
 
 7. Control registers and timing
 -------------------------------
@@ -804,17 +876,20 @@ The model's agreement with the transistors is given in sections 4.1 and
 4.2. It does not model noise, mismatch, slew limits, the finite open-loop
 gain, the electrode's impedance or the input range: an elec outside 0.35
 to 0.95 V is not flagged. The offset of one die differs from the model's
-by its own mismatch, about 486 uV sigma before trim. One pole stands
+by its own mismatch, about 492 uV sigma before trim. One pole stands
 for the closed loop, so the model's phase above a few kHz and any peaking
 are not those of the transistors.
 
 9. Open items
 -------------
 
-The items below stand in ``signoff/pending`` at commit e1f1614, and no
+The items below stand in ``signoff/pending`` at commit ff42d9d, and no
 release is cut while they do. None of them is a binding row of the
 specification.
 
+- The ground-rejection project row reads 42.1 dB at ff_hot against 70 dB
+  (section 4.1). Its fix changes the DDA's input stage and awaits its own
+  review.
 - The five leaves are drawn and signed off one by one, but not yet
   assembled into one macro with its shield, rings, pins and LEF, so the
   wires between the leaves are estimates and no LEF yet keeps an SoC
@@ -823,13 +898,21 @@ specification.
   rejection, linear range, switched sampling load, the trim span on the
   whole channel), the model's fidelity rows, the control block's reset
   synchroniser, the fast restore and lead-off modes, the reference driver
-  and the eight-channel tile are not built yet.
+  and the eight-channel tile are not built yet. With the bias block at its
+  design currents the channel draws 24.8 uW at tt, so the tile's bias
+  splitter must stay under about 2.2 uW a channel.
 - The core's open-loop unity-gain frequency in its block testbench reads
   0.54 to 0.58 MHz at two fast crossings, under the plan's 0.6 MHz budget.
   The channel's phase margin and upper corner are met there.
 - With elec at 0.35 V the replica sink keeps about 79 mV of drain voltage
   at ss_cold, under the plan's 0.1 V budget. In weak inversion it keeps
   about 96% of its current there.
+- Three departures from the plan's matching stay, each with its reason in
+  the design review: the bias block's sinks sit in diffusions of their own
+  beside the reference, the ladder's tap switches sit at the ends of the
+  tap tracks, and its short sections lie in one row.
+- signoff runs no antenna rules, so ``make antenna`` stands in (section
+  4.1).
 
 The corner crossings are recorded in ``doc/crossings.rst``, the design
 review in ``doc/design_review.rst`` and the design failures met on the

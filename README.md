@@ -7,7 +7,7 @@ pseudo-resistor copies the electrode's DC level onto the DDA's second input,
 where it meets a 10 pF MIM capacitor, so an electrode offset of up to
 ±300 mV cancels between the two inputs without coupling capacitors. A
 switched res_high_po ladder sets four gains, and a 6-bit current DAC trims
-the input offset at production test.
+the input offset at production test to at most 120 uV.
 
 ## 1. Block diagram
 
@@ -29,10 +29,10 @@ blocks, one file each, as shown below.
 
 | Block | File | Contents |
 |---|---|---|
-| core | `spice/biavel_core.spice` | DDA with its pseudo-resistors, their gate drive (an lvt follower on elec and a sixteen-device replica stack), transmission gate and MIM; drawn by `layout/biavel_core.tcl` under a metal 5 vref shield |
-| bias | `spice/biavel_bias.spice` | wide-swing cascode mirrors from the bench current; drawn by `layout/biavel_bias.tcl` |
+| core | `spice/biavel_core.spice` | DDA with its pseudo-resistors, their gate drive (an lvt follower on elec and a sixteen-device replica stack), transmission gate and MIM; drawn by `layout/biavel_core.tcl` under a metal 5 vref shield, with vref guards beside every vpn wire |
+| bias | `spice/biavel_bias.spice` | wide-swing cascode mirrors from the bench current, every sink a stack of the reference's own unit; drawn by `layout/biavel_bias.tcl` |
 | ladder | `spice/biavel_ladder.spice` | res_high_po string with NMOS tap switches (written by `scripts/gen_ladder.tcl`); drawn by `layout/biavel_ladder.tcl` |
-| trimdac | `spice/biavel_trimdac.spice` | 6-bit binary-weighted current steering from a 40-unit reference in one common-centroid array (written by `scripts/gen_trimdac.tcl`); drawn by `layout/biavel_trimdac.tcl` |
+| trimdac | `spice/biavel_trimdac.spice` | 6-bit binary-weighted current steering from a 40-unit reference in one common-centroid array of fifteen rows by seven, bit 0 on its centre (written by `scripts/gen_trimdac.tcl`); drawn by `layout/biavel_trimdac.tcl` |
 | decode | `spice/biavel_decode.spice` | static CMOS gain decoder, fs and trim buffers; drawn by `layout/biavel_decode.tcl` |
 
 The control logic `rtl/biavel_ctrl.sv` registers the gain and fuse trim
@@ -43,7 +43,45 @@ channel for SoC testbenches, in Icarus Verilog and Verilator, whose
 parameters the `model` bench measures at each corner. The datasheet,
 `doc/datasheet.rst`, describes both.
 
-## 2. Ports
+## 2. Results
+
+The table below gives every specification row and the project's own rows
+that are not met, with the limit, the worst figure and where it falls,
+whether it comes from the transistors with every leaf extracted, from the
+real-number model or from the routed control logic, and the sign-off run
+of `.ci/run` that made it. Every figure is from one CI run of commit
+ff42d9d on a clean clone with an empty HOME, which ended "87 passed,
+0 failed" in 28 min 28 s on 8 cores. The datasheet, `doc/datasheet.rst`,
+keeps the full table with every project row.
+
+| Row | Limit | Worst | Where | Source | Run |
+|---|---|---|---|---|---|
+| Gain error at 40 Hz, four words | ±0.5 dB | −0.168 dB | 47.6 dB, ff_hot | extracted | biavel, gain |
+| Upper −3 dB corner, 47.6 dB | ≥ 1 kHz | 5329 Hz | ss_cold | extracted | biavel, gain |
+| Offset after trim, 27 C, 30 seeds | ±120 uV | −59.2 uV | tt, seed 28 | extracted | biavel, trim |
+| Offset at 0 C and 70 C, code from 27 C | ±500 uV | +122.5 uV | 70 C, seed 13 | extracted | biavel, trim |
+| Offset before trim, sigma | reported | 492 uV | tt, 30 seeds | extracted | biavel, trim |
+| Output shift 100 ms after a ±300 mV step | ±60 mV | −1.39 mV | −300 mV, ff_hot, seed 7 | extracted | biavel, step |
+| Input-referred noise, 1 Hz to 1 kHz | ≤ 8 uVrms | 7.26 uVrms | ff_hot | extracted | biavel, noise |
+| Noise, stretch goal | ≤ 6 uVrms | 7.26 uVrms, missed | ff_hot (tt 6.40) | extracted | biavel, noise |
+| Lowest high-pass corner, stretch goal | ≤ 0.01 Hz | 0.00059 Hz | tt | extracted | biavel, hpcorner |
+| Loop phase margin, 35.5 dB | ≥ 55 deg | 76.5 deg | ss_cold | extracted | biavel, loop |
+| Supply power | ≤ 27 uW | 24.78 uW | tt | extracted | biavel, power |
+| Output 100 ms after a supply ramp | ±60 mV | −5.17 mV | ff_hot | extracted | biavel, startup |
+| Transient gain error on ±300 mV, every word | ±0.5 dB | −0.199 dB | ff_hot | extracted | biavel, function |
+| Model against transistors, 64 trim codes | ≤ 50 uV | 2.78 uV | ff_hot | model | biavel, model |
+| Control testbench failures, unknowns after reset | 0 | 0 | one run | RTL | biavel, logic |
+| Routed control block: setup, hold slack, violations | ≥ 0 ns, ≥ 0 ns, 0 | 24411 ns, 0.161 ns, 0 | slow and fast libraries | routed | biavel, flow |
+| Gain error and noise, core as drawn | ±0.5 dB, ≤ 8 uVrms | −0.168 dB, 7.26 uVrms | ff_hot | extracted | biavel_core |
+| Ground rejection, 50 Hz and 1 kHz (project row) | ≥ 70 dB | 42.1 dB, missed | ff_hot | extracted | biavel, ground |
+
+Every other project row is met: the gain over ten mismatch seeds, the
+lowest corner at every corner, each leaf's own row, the centroid rows of
+the drawn matching, and Magic's antenna check on every leaf. Every planted
+fault is caught. The ground-rejection row is open in `signoff/pending`,
+with the assembled macro and the later parts of the plan.
+
+## 3. Ports
 
 The ports of `biavel_chan` are listed below in their netlist order.
 
@@ -59,30 +97,15 @@ The ports of `biavel_chan` are listed below in their netlist order.
 | out | out | around vref | drives 5 pF of ADC sampling load |
 | vdd, vss | supply | 1.71 to 1.89 V | |
 
-## 3. Results
-
-The datasheet, `doc/datasheet.rst`, lists every sign-off row with its
-limit, its worst figure and corner, whether it comes from the extracted
-leaves, the real-number model or the routed control logic, and the run
-that made it. Its figures come from one CI run of commit e1f1614 on a
-clean clone with an empty HOME, which ended "82 passed, 0 failed" in
-27 min 0 s on 8 cores. In that run every specification row is met with
-all five leaves simulated from their extracted layouts, every planted
-fault is caught, and `signoff run` ended SIGNOFF PASS on the channel's
-configuration and on each leaf's. The stretch goal of 6 uVrms of noise is
-missed at tt (6.37 uVrms) and ff_hot (7.24 uVrms). The leaves are not yet
-assembled into one macro; that and the later parts of the plan stand in
-`signoff/pending`.
-
 ## 4. Use
 
 Two commands cover normal work. `make sim` runs every channel testbench at
 the typical corner through `signoff sim`, without mismatch samples, and
-prints its figures. `make test` rebuilds the generated netlists, every
-leaf's GDS and the renamed schematic copies that the leaf benches hold
-beside each extraction, and runs the unit tests of the production trim,
-of the noise bench's ranking script and of the model's parameter
-extraction.
+prints its figures. `make test` rebuilds the generated netlists and every
+leaf's GDS, runs the unit tests of the production trim, of the noise
+bench's ranking script, of the model's parameter extraction and of the
+layout measurements, and runs Magic's antenna check on every leaf
+(`make antenna`), which signoff does not check.
 
     make sim
     make test
@@ -93,13 +116,16 @@ runs the block testbenches in `benches/blocks` at tt with plain ngspice, and
 `make crossings` runs them at the corner crossings and rewrites
 `doc/crossings.rst`. `make layout` writes the GDS of every leaf under
 `build/layout`, and `make layout-png` redraws the layout pictures in `doc`
-from them.
+from them. `make probes` extracts altered copies of the drawn core (its
+vref sheet removed, its MIM top plates cut off, probe wires added) and
+prints the vpn couplings that the datasheet quotes.
 `make curves` redraws the datasheet curves in `doc/curves` from a model
 bench run at tt, and `make model-params` rewrites
 `tests/cases/model_tt.params`, the typical parameter set that the control
 logic's testbench runs the model with. CI runs `.ci/run`, which calls
-`make test`, then `signoff run` on each configuration in `signoff/`, and
-prints the open items of `signoff/pending`.
+`make test`, then `signoff run` on each configuration in `signoff/`, the
+leaves' beside the channel's, and prints the open items of
+`signoff/pending`.
 
 ## 5. Tools
 
@@ -126,7 +152,7 @@ Python, and the layout picture's script, which KLayout runs in Python.
 | `flow/` | the control logic's OpenROAD flow settings, constraints and run script |
 | `benches/` | channel testbenches (plain ngspice decks), the noise ranking script, `benches/blocks` for the blocks, `benches/leaves` for each drawn leaf's own row, `benches/model` for the model's block runs, `benches/logic` for the control logic and `benches/curves` for the datasheet curves |
 | `trim/` | the production trim, run by signoff as the `trim` bench |
-| `tests/` | unit tests of the trim, the noise ranking and the model extraction, with their inputs in `tests/cases` and planted faults in `tests/faults` |
+| `tests/` | unit tests of the trim, the noise ranking, the model extraction and the layout measurements (centroids, antenna logs, probe netlists), with their inputs in `tests/cases` and planted faults in `tests/faults` |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
-| `scripts/` | netlist generators, the renamed schematic copies, the block bench runners, the layout picture and the datasheet curves |
+| `scripts/` | netlist generators, the block bench runners, the antenna check, the centroid and probe measurements of the drawn leaves, the layout picture and the datasheet curves |
 | `doc/` | datasheet, design review, design failures, crossing records, the layout picture and the curves |
