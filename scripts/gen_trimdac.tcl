@@ -15,10 +15,9 @@ set bits          6
 # The unit current is the idac current over the diode count. Forty units
 # on the bias block's 50 nA give about 1.26 nA a unit and a step at the
 # input of 127 uV at tt and 118 uV at ss_cold, where pair A's gm is
-# highest. Fewer units would
-# raise the residual that the trim leaves, which grows with the step. The
-# 40 diode units, the 64 steered ones and one dummy fill one array of
-# seven columns by fifteen rows.
+# highest. Fewer units would raise the residual that the trim leaves,
+# which grows with the step. The 40 diode units, the 64 steered ones and
+# one dummy fill one array of seven columns by fifteen rows.
 set reference_units 40
 
 set root   [file normalize [file join [file dirname [info script]] ..]]
