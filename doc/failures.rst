@@ -301,6 +301,14 @@ corner.
    Fix: the bench guesses vg at vref + 0.5 V. ``signoff sim`` then read
    0.00038 Hz at ss_cold in 30 s, and tt and ff_hot converge directly.
 
+2.18 A comment edit broke a fault patch's context
+   Cause: the trim DAC generator's comment was reworded after the 61-unit
+   fault patch was written against it, so the patch no longer applied and
+   the fault run of the CI failed before any row ran.
+   Fix: the patch carries the new comment as its context, and every patch
+   in ``tests/faults`` was then checked with ``patch --dry-run`` on the
+   tree.
+
 3. Model and control logic
 --------------------------
 
