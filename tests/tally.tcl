@@ -15,6 +15,15 @@ proc report {name ok detail} {
     }
 }
 
+# a script that must raise an error whose message matches the pattern
+proc check_error {name script pattern} {
+    if {[catch {uplevel 1 $script} message]} {
+        report $name [string match -nocase $pattern $message] "wrong message: $message"
+    } else {
+        report $name 0 "no error, returned $message"
+    }
+}
+
 # the count line that CI reads, then an exit that fails on any failure or
 # on a suite that ran nothing
 proc finish {suite} {

@@ -20,14 +20,6 @@ proc check_value {name script expected tolerance} {
     }
 }
 
-proc check_error {name script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        report $name [string match -nocase $pattern $message] "wrong message: $message"
-    } else {
-        report $name 0 "no error, returned $message"
-    }
-}
-
 proc read_case {name} {
     global cases
     set file [open [file join $cases $name]]

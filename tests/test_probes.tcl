@@ -16,14 +16,6 @@ proc check_value {name script expected} {
     }
 }
 
-proc check_error {name script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        report $name [string match -nocase $pattern $message] "wrong message: $message"
-    } else {
-        report $name 0 "no error, returned $message"
-    }
-}
-
 proc case {name} {
     return [file join $::cases $name]
 }
