@@ -293,21 +293,18 @@ proc ladder_figures {devices} {
         }
         lappend section($touched) {*}$group
     }
-    set expected {}
-    foreach {name low high} [list a vref $tap(3) b $tap(3) $tap(2) c $tap(2) $tap(1) \
-                                   d $tap(1) $tap(0) top $tap(0) out] {
-        lappend expected [lsort [list $low $high]]
-    }
+    set expected [dict create a [list vref $tap(3)] b [list $tap(3) $tap(2)] \
+        c [list $tap(2) $tap(1)] d [list $tap(1) $tap(0)] top [list $tap(0) out]]
+    set keys [lmap ends [dict values $expected] {lsort $ends}]
     foreach key [array names section] {
-        if {$key ni $expected} {
+        if {$key ni $keys} {
             error "[llength $section($key)] units join [join $key { and }], which no section does"
         }
     }
-    foreach {name low high} [list a vref $tap(3) b $tap(3) $tap(2) c $tap(2) $tap(1) \
-                                   d $tap(1) $tap(0) top $tap(0) out] {
-        set key [lsort [list $low $high]]
+    dict for {name ends} $expected {
+        set key [lsort $ends]
         if {![info exists section($key)]} {
-            error "no section of units from $low to $high"
+            error "no section of units from [join $ends { to }]"
         }
         dict set figures section_${name}_um [offset section_$name $section($key) \
             [llength $section($key)] $units [llength $units]]
