@@ -153,16 +153,37 @@ set programs [dict create \
     icarus    [list vvp -n [file join $folder model_tb.vvp]] \
     verilator [list [file join $folder verilator model_tb]]]
 
-set common [list +biavel_parameters=$parameter_file +vb=[dict get $channel vb_1hz]]
-set fast_arguments [concat $common +record=fast +biavel_step_ns=200]
-foreach word {0 1 2 3} {
-    lappend fast_arguments +upper_probe_hz_$word=[dict get $channel fhigh_$word]
-}
-set slow_arguments [concat $common +record=slow +biavel_step_ns=100000 \
-    +lower_probe_hz=[dict get $channel corner_hz]]
 set fast_names [concat record_done [numbered offset_out 64] [numbered upper_reference_hz 4] \
                     [numbered upper_reference_gain 4] [numbered upper_probe_hz 4] [numbered upper_probe_gain 4]]
 set slow_names [concat record_done [numbered gain_hz 4] [numbered gain 4] lower_probe_hz lower_probe_gain]
+
+# the fast and slow records of one simulator on one parameter set
+proc model_records {tag program parameter_file} {
+    global channel fast_names slow_names
+    set common [list +biavel_parameters=$parameter_file +vb=[dict get $channel vb_1hz]]
+    set arguments(fast) [concat $common +record=fast +biavel_step_ns=200]
+    foreach word {0 1 2 3} {
+        lappend arguments(fast) +upper_probe_hz_$word=[dict get $channel fhigh_$word]
+    }
+    set arguments(slow) [concat $common +record=slow +biavel_step_ns=100000 \
+        +lower_probe_hz=[dict get $channel corner_hz]]
+    set records [dict create]
+    foreach record {fast slow} {
+        set text [run_program ${tag}_$record [concat $program $arguments($record)]]
+        dict set records $record \
+            [run_figures "$tag $record record" $text [set ${record}_names]]
+    }
+    return $records
+}
+
+# the model's input offset at every code, over its own 35.5 dB gain
+proc model_offsets {records} {
+    set out {}
+    foreach name [numbered offset_out 64] {
+        lappend out [dict get $records fast $name]
+    }
+    return [extract::input_offsets_uv $out [dict get $records slow gain_0]]
+}
 
 # transistors: offsets over the 35.5 dB gain of the same run
 set offsets_out {}
@@ -172,20 +193,11 @@ foreach name [numbered offset_out 64] {
 set transistor_offsets [extract::input_offsets_uv $offsets_out [dict get $channel gain_0]]
 
 dict for {simulator program} $programs {
-    foreach record {fast slow} {
-        set text [run_program ${simulator}_$record [concat $program [set ${record}_arguments]]]
-        dict set model $simulator $record \
-            [run_figures "$simulator $record record" $text [set ${record}_names]]
-    }
+    dict set model $simulator [model_records $simulator $program $parameter_file]
     set fast [dict get $model $simulator fast]
     set slow [dict get $model $simulator slow]
-
-    set model_out {}
-    foreach name [numbered offset_out 64] {
-        lappend model_out [dict get $fast $name]
-    }
     if {[catch {
-        dict set offsets $simulator [extract::input_offsets_uv $model_out [dict get $slow gain_0]]
+        dict set offsets $simulator [model_offsets [dict get $model $simulator]]
         dict set error $simulator [extract::worst_difference [dict get $offsets $simulator] $transistor_offsets]
         foreach word {0 1 2 3} {
             dict set upper $simulator $word [extract::lowpass_corner \
@@ -197,6 +209,31 @@ dict for {simulator program} $programs {
             [dict get $slow gain_hz_0] [dict get $slow gain_0]]
     } message]} {
         fail "$simulator record: $message"
+    }
+}
+
+# ------------------------------------------------------------------------
+# the committed typical set
+# ------------------------------------------------------------------------
+# The control logic's bench runs the model on tests/cases/model_tt.params,
+# which make model-params copies from this bench. At that set's own corner
+# Icarus runs it too, against the same transistor offsets.
+set committed_file [file join $root tests cases model_tt.params]
+set committed_corner tt
+if {$env(SIGNOFF_CORNER) eq $committed_corner} {
+    if {[catch {open $committed_file} file]} {
+        fail "committed parameters: $file"
+    }
+    set text [read $file]
+    close $file
+    if {![regexp -line {^corner\s+(\S+)\s*$} $text -> corner] || $corner ne $committed_corner} {
+        fail "committed parameters: $committed_file is not the $committed_corner set"
+    }
+    set records [model_records icarus_committed [dict get $programs icarus] $committed_file]
+    if {[catch {
+        set committed_error [extract::worst_difference [model_offsets $records] $transistor_offsets]
+    } message]} {
+        fail "icarus committed record: $message"
     }
 }
 
@@ -216,6 +253,9 @@ puts [format "trim_err_uv = %.4f" [expr {max([dict get $error icarus], [dict get
 puts [format "trim_err_icarus_uv = %.4f" [dict get $error icarus]]
 puts [format "trim_err_verilator_uv = %.4f" [dict get $error verilator]]
 puts [format "simulators_gap_uv = %.6f" $gap]
+if {[info exists committed_error]} {
+    puts [format "committed_trim_err_uv = %.4f" $committed_error]
+}
 foreach word {0 1 2 3} tag $extract::words {
     puts [format "model_gain_%s_db = %.4f" $tag \
         [extract::decibels [dict get $model icarus slow gain_$word]]]
