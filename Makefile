@@ -85,10 +85,17 @@ curves: build
 	$(SIGNOFF) sim signoff/biavel.toml model --corner tt --samples 0 --out $(BUILD)/curves/model_run -j 1
 	tclsh scripts/datasheet_curves.tcl $(BUILD)/curves/model_run/spec/model/tt doc/curves
 
-# the parameter set that the control logic's bench runs the model with
+# The parameter set that the control logic's bench runs the model with.
+# The run misses model_params_tt whenever the committed set is stale, so its
+# status is ignored, and the new set is copied only once the bench has
+# written its offset table, which follows the model runs on that set.
+MODEL_PARAMS_RUN := $(BUILD)/model_params/spec/model/tt
+
 model-params: build
-	$(SIGNOFF) sim signoff/biavel.toml model --corner tt --samples 0 --out $(BUILD)/model_params -j 1
-	cp $(BUILD)/model_params/spec/model/tt/model.params tests/cases/model_tt.params
+	rm -rf $(BUILD)/model_params
+	-$(SIGNOFF) sim signoff/biavel.toml model --corner tt --samples 0 --out $(BUILD)/model_params -j 1
+	test -s $(MODEL_PARAMS_RUN)/model_offsets.txt
+	cp $(MODEL_PARAMS_RUN)/model.params tests/cases/model_tt.params
 
 # ------------------------------------------------------------------------
 # drawn leaves, GDS and pictures

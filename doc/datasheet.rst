@@ -870,7 +870,10 @@ both simulators and compares the model's offset at every code with the
 transistors'. ``signoff sim signoff/biavel.toml model --corner CORNER``
 leaves a parameter set for that corner, and ``make model-params`` copies
 the tt set to ``tests/cases/model_tt.params``, which the control logic's
-testbench uses.
+testbench uses. At tt the bench also runs that committed set in Icarus
+against the same transistor offsets, and the project row
+model_params_tt holds it to the same 50 uV, so a change to a block that
+moves the set fails that row until ``make model-params`` writes it again.
 
 The model's agreement with the transistors is given in sections 4.1 and
 4.2. It does not model noise, mismatch, slew limits, the finite open-loop

@@ -685,8 +685,8 @@ the table below.
 13. Findings of the repairs
 ---------------------------
 
-The repairs above were run on the channel and read in the layout. Two
-more faults stand, listed in the table below.
+The repairs above were run on the channel and read in the layout. Three
+more faults were found, listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -724,3 +724,9 @@ more faults stand, listed in the table below.
      - A via onto the follower's vss track and the bus run into the
        ring's metal 1.
      - the layout picture; no check sees it.
+   * - G3
+     - The committed tt model parameters predated the redrawn bias block
+       and DAC, 57.8 uV from the transistors.
+     - a stale model view
+     - Written again by ``make model-params``.
+     - model_params_tt at tt.

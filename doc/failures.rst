@@ -345,6 +345,17 @@ corner.
    corners then read 24.8, 11.1, 5.22 and 2.55 kHz against the
    transistors' 25.2, 11.1, 5.22 and 2.55 kHz.
 
+3.5 Committed tt model parameters 57.8 uV from the transistors
+   Cause: ``tests/cases/model_tt.params`` was written before the bias
+   block and the trim DAC were redrawn, and its bit-0 DAC step of
+   2.480 nA stood 1.5% under the extraction's 2.517 nA. The model bench
+   made fresh parameters at every run and never read the committed set,
+   so the model departed from the transistors by +57.8 uV at code 0 and
+   -54.6 uV at code 63 unseen.
+   Fix: the model bench runs the committed set at tt under the project
+   row model_params_tt, and ``make model-params`` wrote the set again:
+   2.38 uV at tt.
+
 4. Layout
 ---------
 

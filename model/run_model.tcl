@@ -213,6 +213,17 @@ dict for {simulator program} $programs {
 }
 
 # ------------------------------------------------------------------------
+# the offset table
+# ------------------------------------------------------------------------
+set table [open [file join $folder model_offsets.txt] w]
+puts $table "# code  transistors_uv  icarus_uv  verilator_uv, at $env(SIGNOFF_CORNER)"
+for {set code 0} {$code < 64} {incr code} {
+    puts $table [format "%2d  %12.4f  %12.4f  %12.4f" $code [lindex $transistor_offsets $code] \
+        [lindex [dict get $offsets icarus] $code] [lindex [dict get $offsets verilator] $code]]
+}
+close $table
+
+# ------------------------------------------------------------------------
 # the committed typical set
 # ------------------------------------------------------------------------
 # The control logic's bench runs the model on tests/cases/model_tt.params,
@@ -238,16 +249,8 @@ if {$env(SIGNOFF_CORNER) eq $committed_corner} {
 }
 
 # ------------------------------------------------------------------------
-# figures and the offset table
+# figures
 # ------------------------------------------------------------------------
-set table [open [file join $folder model_offsets.txt] w]
-puts $table "# code  transistors_uv  icarus_uv  verilator_uv, at $env(SIGNOFF_CORNER)"
-for {set code 0} {$code < 64} {incr code} {
-    puts $table [format "%2d  %12.4f  %12.4f  %12.4f" $code [lindex $transistor_offsets $code] \
-        [lindex [dict get $offsets icarus] $code] [lindex [dict get $offsets verilator] $code]]
-}
-close $table
-
 set gap [extract::worst_difference [dict get $offsets icarus] [dict get $offsets verilator]]
 puts [format "trim_err_uv = %.4f" [expr {max([dict get $error icarus], [dict get $error verilator])}]]
 puts [format "trim_err_icarus_uv = %.4f" [dict get $error icarus]]
