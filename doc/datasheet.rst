@@ -95,7 +95,8 @@ Levels are those at which the channel is specified.
      - in
      - 0 V
      - vdd
-     - gate only; sets R(vb) and so the high-pass corner (section 4.3)
+     - gate only; sets R(vb) and so the high-pass corner, set for the
+       corner at the die's temperature (section 4.3)
    * - fs
      - in
      - 0 V
@@ -287,7 +288,8 @@ rows are the project's own. The runs are named in section 4.4.
      - tt, seed 28
      - extracted
      - biavel, trim
-   * - Offset at 0 C and 70 C, code from 27 C, 30 seeds
+   * - Offset at 0 C and 70 C, code from 27 C, vb set for a 1 Hz corner
+       at that temperature, 30 seeds
      - ±500 uV
      - +122.5 uV
      - 70 C, seed 13 (0 C: +90.8 uV)
@@ -347,7 +349,8 @@ rows are the project's own. The runs are named in section 4.4.
      - tt
      - extracted
      - biavel, power
-   * - Output against vref after a supply ramp
+   * - Output against vref after a supply ramp, fast settle held 10 ms
+       after the ramp
      - ±60 mV
      - −5.17 mV
      - ff_hot (tt −2.44, ss_cold −0.71)
@@ -604,6 +607,13 @@ setting, because the replica sink on vb runs in weak inversion. The vb
 that sets each corner is found by search at every corner and is listed
 below, from the gain and noise benches and the model bench.
 
+At a fixed vb the corner moves steeply with temperature, and with vb held
+at its 27 C setting the 40 Hz gain row fails at the hot end of the
+temperature range. vb must therefore be set for the corner at the die's
+own temperature, for example from a source that tracks it. Every figure
+in this datasheet taken at a 1 Hz or 0.1 Hz corner has vb set that way,
+found by search at its run's own corner and temperature.
+
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
@@ -692,12 +702,14 @@ from the model, without mismatch, is shown below.
 The offset is trimmed once at production test, at 27 C and 1.8 V, with vb
 set for a 1 Hz corner. The inputs are shorted at the body node and the
 53.6 dB word is selected. The code is searched bit by bit from the sign of
-out - vref, most significant bit first, and the two codes around the
-crossing are then compared and the one with the smaller magnitude of out - vref is
-kept. On the tester each trial code is written through trim_write. The
-chosen code is blown into the fuses, and the control block loads it on the
-first rising edge after every reset. Offsets are divided by the 53.6 dB
-gain measured in the same run at the chosen code.
+out - vref, most significant bit first. out - vref rises with the code,
+so a trial bit is kept while out - vref is at or below zero. The two
+codes around the crossing are then compared and the one with the smaller
+magnitude of out - vref is kept. On the tester each trial code is
+written through trim_write. The chosen code is blown into the fuses, and
+the control block loads it on the first rising edge after every reset.
+Offsets are divided by the 53.6 dB gain measured in the same run at the
+chosen code.
 
 ``trim/biavel_trim.py`` carries out this procedure on ngspice operating
 points for each mismatch sample, as the ``trim`` bench of the sign-off,
@@ -754,6 +766,14 @@ follows:
 - A gain or trim write takes effect on its edge and does not start a hold.
   The channel's output moves with the new gain at once; a new trim code
   moves it by the code's step within the upper corner's time constant.
+
+fs must be held high for the 328-cycle hold after vdd has settled, at
+power-up and after every interruption of vdd. rst_n is therefore released
+only once vdd has settled. Where the SoC's reset does not follow the
+channel's supply, settle_request is asserted once vdd has settled
+instead. Without the hold Vpn returns only through the high-pass pole,
+and the output fails the start-up row's 60 mV 100 ms after the supply
+returns.
 
 The SoC asserts settle_request together with an electrode event (lead-on
 or a large offset step). With fs held 10 ms from a ±300 mV step, the

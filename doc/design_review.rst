@@ -685,7 +685,7 @@ the table below.
 13. Findings of the repairs
 ---------------------------
 
-The repairs above were run on the channel and read in the layout. Three
+The repairs above were run on the channel and read in the layout. Four
 more faults were found, listed in the table below.
 
 .. list-table::
@@ -730,3 +730,9 @@ more faults were found, listed in the table below.
      - a stale model view
      - Written again by ``make model-params``.
      - model_params_tt at tt.
+   * - G4
+     - The datasheet omitted that vb must follow temperature, that the
+       settle hold must follow vdd, and which sign keeps a trim bit.
+     - a failing user set-up
+     - Sections 2, 4.1, 4.3, 6 and 7 state them.
+     - none; words only.

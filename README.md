@@ -59,7 +59,7 @@ keeps the full table with every project row.
 | Gain error at 40 Hz, four words | ±0.5 dB | −0.168 dB | 47.6 dB, ff_hot | extracted | biavel, gain |
 | Upper −3 dB corner, 47.6 dB | ≥ 1 kHz | 5329 Hz | ss_cold | extracted | biavel, gain |
 | Offset after trim, 27 C, 30 seeds | ±120 uV | −59.2 uV | tt, seed 28 | extracted | biavel, trim |
-| Offset at 0 C and 70 C, code from 27 C | ±500 uV | +122.5 uV | 70 C, seed 13 | extracted | biavel, trim |
+| Offset at 0 C and 70 C, code from 27 C, vb set for a 1 Hz corner at that temperature | ±500 uV | +122.5 uV | 70 C, seed 13 | extracted | biavel, trim |
 | Offset before trim, sigma | reported | 492 uV | tt, 30 seeds | extracted | biavel, trim |
 | Output shift 100 ms after a ±300 mV step | ±60 mV | −1.39 mV | −300 mV, ff_hot, seed 7 | extracted | biavel, step |
 | Input-referred noise, 1 Hz to 1 kHz | ≤ 8 uVrms | 7.26 uVrms | ff_hot | extracted | biavel, noise |
@@ -89,7 +89,7 @@ The ports of `biavel_chan` are listed below in their netlist order.
 |---|---|---|---|
 | elec | in | 0.35 to 0.95 V | recording electrode |
 | vref | in | 0.65 V | reference, ladder foot, MIM bottom plate |
-| vb | in | 0 to vdd | sets the pseudo-resistance and so the high-pass corner |
+| vb | in | 0 to vdd | sets the pseudo-resistance and so the high-pass corner; set for the corner at the die's temperature (datasheet section 4.3) |
 | fs | in | CMOS | fast settle, high while the transmission gate conducts |
 | gain1, gain0 | in | CMOS | 00, 01, 10, 11 select 35.5, 41.5, 47.6, 53.6 dB |
 | trim5 .. trim0 | in | CMOS | offset trim, offset binary, 100000 is mid-scale |
