@@ -380,6 +380,13 @@ rows are the project's own. The runs are named in section 4.4.
      - ff_hot (tt 2.38, ss_cold 2.10)
      - model
      - biavel, model
+   * - Model on the committed tt parameters, offset at 64 codes (project
+       row)
+     - ≤ 50 uV
+     - 2.38 uV
+     - tt
+     - model
+     - biavel, model of 93e55e2
    * - Failed checks of the control testbench
      - 0
      - 0
@@ -651,6 +658,13 @@ resistance too. The sampled rows give the worst of their seeds. The
 pre-trim sigma of 492 uV is drawn from other random numbers than the
 486 uV of the run of e1f1614, because the redrawn bias block and trim DAC
 change the count and order of the devices that each seed's draws fall on.
+
+The row of the committed tt model parameters was added after that run,
+and its figure comes from the CI run of commit 93e55e2 on 2026-12-26, also
+a clean clone with an empty HOME (35 min 46 s on 8 cores, "149 passed,
+0 failed"), in which the model row read the same 2.38, 2.10 and 2.78 uV
+and the channel's run again ended SIGNOFF OPEN on the ground-rejection
+row alone.
 
 Every planted fault was caught. In the channel's run, the Miller
 capacitor wired to vss in the core's layout script and schematic took the

@@ -76,7 +76,8 @@ keeps the full table with every project row.
 | Ground rejection, 50 Hz and 1 kHz (project row) | ≥ 70 dB | 42.1 dB, missed | ff_hot | extracted | biavel, ground |
 
 Every other project row is met: the gain over ten mismatch seeds, the
-lowest corner at every corner, each leaf's own row, the centroid rows of
+lowest corner at every corner, the committed tt model parameters (2.38 uV
+in the CI run of 93e55e2), each leaf's own row, the centroid rows of
 the drawn matching, and Magic's antenna check on every leaf. Every planted
 fault is caught. The ground-rejection row is open in `signoff/pending`,
 with the assembled macro and the later parts of the plan.
